@@ -1,0 +1,20 @@
+*------------------------------------------------------------------------------
+* harness.spice
+* Supply, reference current and next-stage load
+*------------------------------------------------------------------------------
+
+* supply through 1 Ohm; ripple and ramp are set by the benches that need them
+.param ripple=0 ramp=0
+Vsup vsup 0 dc {vdd} ac {ripple} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+Rsup vsup vdd 1
+
+* reference current through its source impedance
+Iref 0 ibias 1u
+Rref ibias 0 100meg noisy=0
+Cref ibias 0 1p
+
+* next stage, noiseless; Vload reads i_od, positive from OUTN to OUTP
+Rl outn nl 10k noisy=0
+Vload nl outp 0
+Clp outp 0 0.5p
+Cln outn 0 0.5p

@@ -1,0 +1,19 @@
+*------------------------------------------------------------------------------
+* bielec.spice
+* Top level: balanced charge-to-current preamplifier
+*------------------------------------------------------------------------------
+.subckt bielec INP INN OUTP OUTN IBIAS EN RANGE VDD VSS
+
+* control and bias
+xctrl   EN RANGE RDY BEN SELA SELB VDD VSS bielec_ctrl
+xbias   IBIAS BEN PB NB VREF RDY VDD VSS bielec_bias
+
+* signal path
+xcore   INP INN D1P D1N FP FN SELA SELB VDD VSS bielec_core
+xinbias INP INN FP FN bielec_inbias
+xstage2 D1P D1N GP GN PB NB VDD VSS bielec_stage2
+xout    GP GN FP FN OUTP OUTN PB VCMFB VDD VSS bielec_out
+
+* output common mode
+xcmfb   OUTP OUTN VREF PB VCMFB VDD VSS bielec_cmfb
+.ends bielec

@@ -1,0 +1,196 @@
+# -----------------------------------------------------------------------------
+# test_ctrl_netlist.py: synthesised control logic simulated on kit cells
+# -----------------------------------------------------------------------------
+
+import fnmatch
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ctrl_spice
+import measure
+from conftest import ROOT
+
+NETLIST = ROOT / "build" / "bielec_ctrl.spice"
+STEP = 100e-9
+EDGE = 1e-9
+VDD = 1.8
+DONT_USE = ("sky130_fd_sc_hd__probe_p_*", "sky130_fd_sc_hd__probec_p_*", "sky130_fd_sc_hd__lpflow_*")
+
+
+def expected(enable, range_b, ready):
+    return {"ben": enable, "sela": (not ready) or (not range_b), "selb": (not ready) or range_b}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    missing = [tool for tool in ("make", "yosys", "ngspice") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"not on PATH: {' '.join(missing)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    paths = {
+        "models": Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice",
+        "cells": Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    }
+    for path in paths.values():
+        if not path.is_file():
+            pytest.fail(f"kit file missing: {path}")
+    return paths
+
+
+@pytest.fixture(scope="module")
+def netlist(kit):
+    result = subprocess.run(["make", "ctrl"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        pytest.fail(f"make ctrl failed:\n{result.stdout}\n{result.stderr}")
+    return NETLIST.read_text()
+
+
+def cell_pins(path):
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+# -----------------------------------------------------------------------------
+# Netlist structure
+# -----------------------------------------------------------------------------
+
+def test_netlist_structure(kit, netlist):
+    lines = netlist.splitlines()
+    assert "generated" in lines[0]
+    subckt = [line for line in lines if line.lower().startswith(".subckt")]
+    assert subckt == [".subckt bielec_ctrl EN RANGE RDY BEN SELA SELB VDD VSS"]
+
+    pins = cell_pins(kit["cells"])
+    instances = [line.split() for line in lines if line.startswith("X")]
+    assert instances
+    driven = set()
+    for fields in instances:
+        cell = fields[-1]
+        nets = fields[1:-1]
+        assert cell in pins, cell
+        assert not any(fnmatch.fnmatch(cell, pattern) for pattern in DONT_USE), cell
+        assert len(nets) == len(pins[cell]), fields
+        for pin, net in zip(pins[cell], nets):
+            if pin in ("VPWR", "VPB"):
+                assert net == "VDD", fields
+            elif pin in ("VGND", "VNB"):
+                assert net == "VSS", fields
+            elif pin in ("X", "Y", "HI", "LO", "Q", "Q_N"):
+                driven.add(net)
+    assert {"BEN", "SELA", "SELB"} <= driven
+
+
+# -----------------------------------------------------------------------------
+# Netlist writer checks
+# -----------------------------------------------------------------------------
+
+WRITER_PINS = {
+    "sky130_fd_sc_hd__buf_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__conb_1": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
+    "sky130_fd_sc_hd__lpflow_isobufsrc_1": ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"],
+}
+
+
+def yosys_module(cells):
+    ports = {
+        "EN": {"direction": "input", "bits": [2]},
+        "BEN": {"direction": "output", "bits": [3]},
+    }
+    return {"modules": {"bielec_ctrl": {"ports": ports, "cells": cells}}}
+
+
+def buffer(source, sink):
+    return {"type": "sky130_fd_sc_hd__buf_1", "port_directions": {"A": "input", "X": "output"},
+            "connections": {"A": [source], "X": [sink]}}
+
+
+def test_writer_connects_power_pins():
+    pins, lines = ctrl_spice.convert(yosys_module({"b": buffer(2, 3)}), "bielec_ctrl", WRITER_PINS)
+    assert pins == ["EN", "BEN", "VDD", "VSS"]
+    assert lines == ["X1 EN VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    ({}, "input EN reaches no cell"),
+    ({"b": buffer(2, 4)}, "output BEN is not driven by a cell"),
+    ({"b": buffer("1", 3)}, "tied to constant"),
+    ({"b": buffer(2, 3), "t": {"type": "sky130_fd_sc_hd__conb_1",
+                              "port_directions": {"HI": "output", "LO": "output"},
+                              "connections": {"HI": [5]}}}, "pin LO of cell t"),
+    ({"b": {"type": "sky130_fd_sc_hd__lpflow_isobufsrc_1",
+            "port_directions": {"A": "input", "SLEEP": "input", "X": "output"},
+            "connections": {"A": [2], "SLEEP": [2], "X": [3]}}}, "dont_use"),
+])
+def test_writer_rejects_bad_netlists(cells, message):
+    with pytest.raises(ctrl_spice.NetlistError, match=message):
+        ctrl_spice.convert(yosys_module(cells), "bielec_ctrl", WRITER_PINS)
+
+
+# -----------------------------------------------------------------------------
+# Truth table in ngspice
+# -----------------------------------------------------------------------------
+
+def pwl(bit):
+    """PWL source text for one input, step k holding bit(k) for STEP."""
+    points = [(0.0, VDD * bit(0))]
+    for step in range(1, 8):
+        if bit(step) != bit(step - 1):
+            points.append((step * STEP, VDD * bit(step - 1)))
+            points.append((step * STEP + EDGE, VDD * bit(step)))
+    return "PWL(" + " ".join(f"{time:.4g} {level:g}" for time, level in points) + ")"
+
+
+def test_truth_table(kit, netlist, tmp_path):
+    deck = f"""bielec_ctrl truth table
+.lib {kit['models']} tt
+.include {kit['cells']}
+.include {NETLIST}
+.temp 27
+
+VDD    vdd   0 {VDD}
+VSS    vss   0 0
+VEN    en    0 {pwl(lambda k: k >> 2 & 1)}
+VRANGE range 0 {pwl(lambda k: k >> 1 & 1)}
+VRDY   rdy   0 {pwl(lambda k: k & 1)}
+XCTRL  en range rdy ben sela selb vdd vss bielec_ctrl
+CBEN   ben   0 5f
+CSELA  sela  0 5f
+CSELB  selb  0 5f
+
+.control
+set num_threads=1
+tran 0.1n {8 * STEP:g}
+let ben = v(ben)
+let sela = v(sela)
+let selb = v(selb)
+set wr_singlescale
+set wr_vecnames
+wrdata ctrl.dat ben sela selb
+.endc
+.end
+"""
+    (tmp_path / "ctrl.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ctrl.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    data = measure.read_table(tmp_path / "ctrl.dat", "time", ["ben", "sela", "selb"])
+    for step in range(8):
+        enable, range_b, ready = step >> 2 & 1, step >> 1 & 1, step & 1
+        sample = (step + 1) * STEP - 5e-9
+        for name, high in expected(enable, range_b, ready).items():
+            level = float(np.interp(sample, data["time"], data[name]))
+            target = VDD if high else 0.0
+            assert abs(level - target) < 0.1 * VDD, (
+                f"EN={enable} RANGE={range_b} RDY={ready}: {name.upper()} at {level:.3f} V")
