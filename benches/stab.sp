@@ -42,7 +42,7 @@ alterparam mode=0
 reset
 op
 ac lin 1 1k 1k
-let gmcl = 1000*mag(i(vload)[0])
+let gmcl = 1000*mag(i(vload))
 echo "gm_cl_ma_v = $&gmcl"
 
 * loops: 0 differential, 1 input CM, 2 output CM

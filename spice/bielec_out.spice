@@ -15,12 +15,12 @@ XO2N OUTN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58
 
 * I_F on the fixed line PB
 * 10 uA, 80 um2 because its noise reaches the output unreduced
-XFP FP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XFN FN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XFP FP PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFN FN PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * I_C on VCMFB, steered by the output CM loop
-XCP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller compensation with nulling resistor, G to F
 * Cc sized on the input CM loop in range B; Rz about 1.5/gm_o

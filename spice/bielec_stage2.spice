@@ -6,8 +6,8 @@
 
 * stage-1 sources on PB
 * 7 uA, long for low flicker and high output resistance
-XSP D1P PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XSN D1N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XSP D1P PB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XSN D1N PB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * mirror input diodes
 * 2 uA; short and wide so the D1 pole stays far above the loop
@@ -19,9 +19,10 @@ XMP GP D1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 
 XMN GN D1N VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * G sinks on NB
-* 2 uA; the loop sets the mirror current equal to this
-XKP GP NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN GN NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 uA; the loop sets the mirror current equal to this.
+* 64 um2 because its flicker noise goes straight to G.
+XKP GP NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKN GN NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * est. wire load
 CWGP GP VSS 5f
