@@ -9,7 +9,9 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS   := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: ctrl pytest clean
+.PHONY: all ctrl sim pytest signoff test plots clean
+
+all: ctrl
 .DELETE_ON_ERROR:
 
 # -----------------------------------------------------------------------------
@@ -28,11 +30,38 @@ build/bielec_ctrl.spice: rtl/bielec_ctrl.sv rtl/bielec_ctrl.tcl scripts/ctrl_spi
 	$(PYTHON) scripts/ctrl_spice.py --json build/bielec_ctrl.json --cells $(CELLS) --out $@
 
 # -----------------------------------------------------------------------------
+# Main job: the whole circuit at typical, both ranges
+# -----------------------------------------------------------------------------
+
+sim: build/bielec_ctrl.spice
+	signoff sim signoff/bielec.toml func --corner tt
+
+# -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# each configuration runs whole; only SIGNOFF PASS or OPEN exits 0
+signoff: build/bielec_ctrl.spice
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+test: pytest signoff
+
+# -----------------------------------------------------------------------------
+# Datasheet figures, from the last signoff runs
+# -----------------------------------------------------------------------------
+
+plots:
+	$(PYTHON) scripts/plots.py --out doc/img
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ scripts/__pycache__

@@ -34,6 +34,10 @@ foreach r 0 1
   let vf[$r] = 1000*max(abs(v(xdut.fp)-v(inp)), abs(v(xdut.fn)-v(inn)))
   ac dec 20 0.01 100k
   let gm = 1000*mag(i(vload))
+  set wr_singlescale
+  set wr_vecnames
+  set acfile = "ac_rng{$r}.dat"
+  wrdata $acfile gm
   meas ac gm1k find gm at=1k
   let gk[$r] = gm1k
   let gmref = gm1k/sqrt(2)

@@ -29,7 +29,7 @@ alterparam ripple=1
 reset
 ac lin 1 1k 1k
 let ir = mag(i(vload))
-let psrr = 20*log10({$signal}.gm[0]/ir[0])
+let psrr = 20*log10({$signal}.gm/ir)
 echo "psrr_db = $&psrr"
 .endc
 .end

@@ -10,7 +10,7 @@ xbias   IBIAS BEN PB NB VREF RDY VDD VSS bielec_bias
 
 * signal path
 xcore   INP INN D1P D1N FP FN SELA SELB VDD VSS bielec_core
-xinbias INP INN FP FN bielec_inbias
+xinbias INP INN FP FN PB VDD VSS bielec_inbias
 xstage2 D1P D1N GP GN PB NB VDD VSS bielec_stage2
 xout    GP GN FP FN OUTP OUTN PB VCMFB VDD VSS bielec_out
 

@@ -10,7 +10,7 @@ XM1P D1P INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58
 XM1N D1N INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * transfer resistor
-* 19.1 kOhm, centred from the corner runs; wide for matching
+* 19.3 kOhm at tt, centred from the corner runs; wide for matching
 XR1 FP FN VSS sky130_fd_pr__res_high_po W=1.41 L=82.7
 
 * Ct_A, range A, top plates on INP
@@ -36,7 +36,7 @@ XCBN4 INN XN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * range switches
 * Each sits in an isolated p-well tied to its own F, so every junction on
-* INP or X returns to F and none draws current through the leakage pfets.
+* INP or X returns to F and none draws current through the input bias.
 * Small, to keep under 20 fF a side; R_on of a few kOhm is far above the loop.
 XSAP XP SELA INP FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBP XP SELB FP  FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -18,9 +18,13 @@ XO2N OUTN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58
 XFP FP PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XFN FN PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* I_C on VCMFB, steered by the output CM loop
-XCP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* I_C, a fixed 8 uA on PB and a 2 uA trim steered by VCMFB
+* The trim is short so that the VCMFB pole sits far above the output CM
+* loop's unity gain. It matches the diode in bielec_cmfb.
+XC0P OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0N OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCSP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCSN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation with nulling resistor, G to F
 * Cc sized on the input CM loop in range B; Rz about 1.5/gm_o

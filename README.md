@@ -1,0 +1,68 @@
+# bielec
+
+bielec is a balanced charge-to-current microphone preamplifier, built as SKY130 hard IP for an
+always-listening keyword-spotting accelerator. It converts the microphone voltage to a differential
+output current at 0.135 mA/V, with 15 uV rms of input noise from 100 Hz to 10 kHz, and has two input
+ranges (50 mV and 100 mV peak). The microphone's short-circuit current is sensed directly at two
+virtual grounds, the output is sensed indirectly through a matched pair of output devices, and the
+whole amplifier is biased by common-mode loops only, with no coupling capacitors.
+
+## 1. Block diagram
+
+```
+                VDD ─────────────┬──────────────────┬────────────────────┐
+                                 │                  │                    │
+                            [stage2]          I_F on PB        I_C: 8 uA on PB + trim on VCMFB ◄── [cmfb] ◄── VREF
+                                 │                  │                    │                  senses OUTP, OUTN
+  mic ── INP ──┬── M1P ── D1P ──►│ mirror ── GP ──► Mo1P ── FP          Mo2P ── OUTP ──► load
+  5 pF + v_m   │   (core)                     (Mo1P and Mo2P identical, gate GP, source VSS)
+               ├── Ct_A, and Ct_B through the range switches ── FP ── R1 ── FN   (core)
+               └── nfet channel, replica-biased from PB ──────── FP               (inbias)
+  IBIAS, EN ──► [bias] ──► PB, NB, VREF, RDY          EN, RANGE, RDY ──► [ctrl] ──► SELA, SELB
+```
+
+The N side mirrors the P side. Each block is one file in spice/, and spice/bielec.spice wires them
+with the port order INP INN OUTP OUTN IBIAS EN RANGE VDD VSS. The control logic is
+rtl/bielec_ctrl.sv, synthesised by Yosys to sky130_fd_sc_hd cells and written as SPICE into build/.
+
+R1 is res_high_po W=1.41 um, L=82.7 um, 19.3 kOhm at tt, where the specification gives 18.5 kOhm. It
+was centred from the three corners' ac runs so that the transfer window of plus and minus 25% holds at
+every corner with Ct at 4.00 pF.
+
+The input bias departs from the specification's anti-parallel diode-connected pfets. Their resistance
+is leakage alone, hundreds of GOhm below 85 C, so the 1 pA of outside leakage that the port table
+allows into one input moved the output by up to 8.6 uA. Each side now holds IN to F through a long
+nfet channel in an isolated p-well on F, gated by a replica that PB feeds with about 33 nA, so R_p
+stays between 5.9 and 10.2 GOhm at every corner. The input is still biased by the common-mode loop
+through F alone.
+
+I_C is split into 8 uA on the fixed line PB and a 2 uA trim that the
+output common-mode loop steers, so that loop's second pole stays far above its unity gain.
+
+## 2. Results
+
+All figures below come from `signoff run signoff/bielec.toml` and are simulated on the schematic,
+because the core is not drawn yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+
+RESULTS_TABLE
+
+Open items are printed by CI from signoff/pending. Among them, two cases from the second review of the
+plan still fail, as the table shows: EN raised under a full-scale tone (bench toneon) and 0.9 pA of
+leakage into INP alone (bench leak).
+
+## 3. Use
+
+The main job runs the whole circuit at typical, with its logic, and prints the transfer in both
+ranges:
+
+    make sim
+
+The tests run pytest on the measurement code and then `signoff run` on every configuration in
+signoff/:
+
+    make test
+
+Sign-off uses the `signoff` command, which this project needs and does not contain. Only its last
+line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
