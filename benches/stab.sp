@@ -4,6 +4,7 @@ bielec stab: loop gains by balanced Tian probes
 * Differential, input CM and output CM loops; range from rng
 *------------------------------------------------------------------------------
 .param rng=0 mode=1 dm=1 cmo=0
+.include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
 
 * EN high and RANGE from kit inverters
@@ -25,6 +26,19 @@ xstage2 d1p d1n gp gn pb nb vdd 0 bielec_stage2
 xout    gp gn fdp fdn outp outn pb vcd vdd 0 bielec_out
 xcmfb   outp outn vref pb vcm vdd 0 bielec_cmfb
 
+
+* the top netlist on its own supply current, mic and load, for comparison
+Cm2 inp2 m2 5p
+Vm2 m2 inn2 dc 0 ac {mode==0 ? 1 : 0}
+Iref2 0 ibias2 1u
+Rref2 ibias2 0 100meg noisy=0
+Cref2 ibias2 0 1p
+Rl2 outn2 nl2 10k noisy=0
+Vload2 nl2 outp2 0
+Clp2 outp2 0 0.5p
+Cln2 outn2 0 0.5p
+Xdut inp2 inn2 outp2 outn2 ibias2 en range vdd 0 bielec
+
 * Tian probes: zero at DC; the driving side is fd* and vcm.
 * mode 1 injects voltage, mode 2 current; dm sets the sign on the N side.
 Vtp fdp fp  dc 0 ac {mode==1 ? 1-cmo : 0}
@@ -43,7 +57,10 @@ reset
 op
 ac lin 1 1k 1k
 let gmcl = 1000*mag(i(vload))
+let gmtop = 1000*mag(i(vload2))
+let clerr = 100*(gmcl/gmtop - 1)
 echo "gm_cl_ma_v = $&gmcl"
+echo "cl_err_pct = $&clerr"
 
 * loops: 0 differential, 1 input CM, 2 output CM
 foreach k 0 1 2

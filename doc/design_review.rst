@@ -87,10 +87,12 @@ run at every corner.
      - Test or run
    * - C1
      - EN raised while a full-scale tone is present stores the tone's value on Ct when RDY opens the
-       switches, and only the leakage bias drains it.
+       switches, and only the input bias drains it.
      - Fails the offset limit after start-up
-     - Not fixed yet.
-     - Bench toneon, project row toneon_offset (open).
+     - Not fixed yet. The controlled input bias of C2 shortened the decay to 25 to 40 ms, and the
+       output 20 ms after power-up is -1.6 to -2.6 uA. A soft release that boosts the input bias
+       after RDY met the row but was withdrawn, because it left the operating point ill-conditioned.
+     - Bench toneon at every corner, project row toneon_offset (open).
    * - C2
      - 0.9 pA of leakage into INP alone returns through INP's input bias. With diode-connected
        leakage pfets that is hundreds of GOhm below 85 C, and the offset reached 8.6 uA.

@@ -55,9 +55,23 @@ above the unity gain of about 4 MHz, and pm_cmo is 72.7 to 74.5 degrees at every
 =========================================
 
 Raising EN while a full-scale 1 kHz tone is present stores the tone's value at the instant RDY opens
-the range switches on Ct. The stored charge can drain only through the leakage bias, whose time
-constant is seconds at 27 C, so the mean output current in the fifth millisecond is -4.7 to -5.5 uA
-(bench toneon) against the offset limit of 1 uA. Not fixed yet; listed as open.
+the range switches on Ct. The stored charge drains only through R_p, with a time constant of 25 to
+40 ms since the input bias was made controlled (item 8), so the mean output current 20 ms after
+power-up is -1.6 to -2.6 uA (bench toneon) against the offset limit of 1 uA. With the earlier leakage
+pfets it was -4.7 to -5.5 uA in the fifth ms and decayed over seconds.
+
+A soft release was tried. When RDY rose, a pfet on a slow line SOFT added about 10 uA to each side's
+replica current, which moved the high-pass corner to about 1.5 kHz, and a weak-inversion lift stack
+raised SOFT to VDD within about 3 ms, so the corner fell back exponentially. It brought toneon to
+-0.07 to -0.33 uA and held every other row. It was withdrawn because the operating point became
+ill-conditioned. SOFT ends on tens of MOhm of lift stack, and Newton with gmin stepping failed in
+one to five of every 30 mismatch samples of ac, offset and psrr. ngspice then fell back to a
+transient that ends before the ready delay, so those samples were judged in the cleared state, with
+RDY low. Nodesets on RDY, SOFT, SOFTN and the replica gates, a smaller gmin, a tighter abstol, KLU,
+noopiter and a regenerative pull-up on SOFT each moved the failures to other samples or made them
+worse (KLU and noopiter converged some samples to a wrong state, with ratio_ba far from 0.5). Not
+fixed yet; listed as open. A release line that is strongly driven at the end of the release is
+needed.
 
 8. One-sided input leakage
 ==========================

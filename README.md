@@ -45,11 +45,38 @@ All figures below come from `signoff run signoff/bielec.toml` and are simulated 
 because the core is not drawn yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 
-RESULTS_TABLE
+The table lists each row of the specification that a transistor bench judges, with the project's
+own rows below it. Values are given as tt / slow_cold / fast_hot unless a single corner is named.
 
-Open items are printed by CI from signoff/pending. Among them, two cases from the second review of the
-plan still fail, as the table shows: EN raised under a full-scale tone (bench toneon) and 0.9 pA of
-leakage into INP alone (bench leak).
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1284 / 0.1036 / 0.1636 mA/V | ac |
+| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 6.65 / 7.20 / 6.24 uV rms | noise |
+| noise_stretch, at tt (stretch) | at most 8 uV rms | 6.65 uV rms | noise |
+| psrr, worst of 30 seeds at tt | at least 46 dB | 81.3 dB | psrr |
+| ratio, range B over range A | 0.49 to 0.51 | 0.5029 / 0.5039 / 0.5039 | ac |
+| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5028 to 0.5030 | ac |
+| offset, 3 sigma of 30 seeds at tt | within 1 uA | -0.20 to +0.24 uA | offset |
+| pm_dm, worst of both ranges | at least 45 deg | 87.6 / 96.5 / 84.1 deg | stab |
+| pm_cmi, worst of both ranges | at least 45 deg | 89.0 / 51.5 / 73.2 deg | stab |
+| pm_cmo, worst of both ranges | at least 45 deg | 72.8 / 74.7 / 72.9 deg | stab |
+| idd, at tt | at most 180 uA | 75.8 uA | idd |
+| fhp, range A high-pass corner | at most 100 Hz | 4.4 / 6.6 / 7.4 Hz | ac |
+| startup, worst of both ranges | at most 5 ms | 0.002 / 0.109 / 0.001 ms | startup |
+| func_typ, range A transfer in a transient at tt | 0.1215 to 0.1485 mA/V | 0.1282 mA/V | func |
+| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5034 / 0.5039 / 0.5035 | func |
+| thd_stretch, full scale, worst of both ranges (stretch) | at most 1% | 0.052 / 0.069 / 0.043 % | thd |
+| vfi, largest F to INP difference | within 10 mV | 0.082 / 0.00001 / 0.002 mV | ac |
+| stab_closed_loop, stab against the top netlist | within 0.5% | at most 0.07% | stab |
+| leak_offset, 0.9 pA into INP alone | within 1 uA | 0.48 / 0.25 / 0.35 uA | leak |
+| toneon_offset, EN under a full-scale tone, 20 ms | within 1 uA | -2.56 / -1.57 / -2.54 uA (missed) | toneon |
+
+The model, the logic bench, the control logic's flow and the core's layout are not built yet, so the
+rows model_agreement, rtl_* and flow_* are not measured and stand on the pending list.
+
+Open items are printed by CI from signoff/pending. Among them is a case from the second review of the
+plan: raising EN under a full-scale tone stores the tone's value on Ct, and the output has not
+recovered 20 ms later (bench toneon).
 
 ## 3. Use
 
