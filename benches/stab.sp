@@ -26,7 +26,6 @@ xstage2 d1p d1n gp gn pb nb vdd 0 bielec_stage2
 xout    gp gn fdp fdn outp outn pb vcd vdd 0 bielec_out
 xcmfb   outp outn vref pb vcm vdd 0 bielec_cmfb
 
-
 * the top netlist on its own supply current, mic and load, for comparison
 Cm2 inp2 m2 5p
 Vm2 m2 inn2 dc 0 ac {mode==0 ? 1 : 0}

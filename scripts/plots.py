@@ -17,17 +17,11 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 STYLE = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
 
 
-def table(path, names):
-    if not path.is_file():
-        sys.exit(f"plots: missing {path}; run signoff first")
-    return measure.read_table(path, names[0], names[1:])
-
-
 def transfer(runs, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         for rng, label in ((0, "A"), (1, "B")):
-            data = table(runs / "ac" / corner / f"ac_rng{rng}.dat", ["frequency", "gm"])
+            data = measure.read_table(runs / "ac" / corner / f"ac_rng{rng}.dat", "frequency", ["gm"])
             ax.loglog(data["frequency"], data["gm"], STYLE[corner],
                       color="C0" if rng == 0 else "C1", label=f"range {label}, {corner}")
     ax.set_xlabel("frequency (Hz)")
@@ -43,7 +37,7 @@ def transfer(runs, out):
 def noise(runs, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        data = table(runs / "noise" / corner / "noise.dat", ["frequency", "inoise_spectrum"])
+        data = measure.read_table(runs / "noise" / corner / "noise.dat", "frequency", ["inoise_spectrum"])
         ax.loglog(data["frequency"], 1e9 * data["inoise_spectrum"], STYLE[corner], label=corner)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input noise (nV/rtHz)")
@@ -55,7 +49,7 @@ def noise(runs, out):
 
 
 def function(runs, out):
-    data = table(runs / "func" / "tt" / "func.dat", ["time", "vm", "iod"])
+    data = measure.read_table(runs / "func" / "tt" / "func.dat", "time", ["vm", "iod"])
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.plot(1e3 * data["time"], 1e3 * data["vm"], color="C2")
     top.set_ylabel("v_m (mV)")
@@ -77,9 +71,12 @@ def main():
     runs = pathlib.Path(args.runs)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    transfer(runs, out)
-    noise(runs, out)
-    function(runs, out)
+    try:
+        transfer(runs, out)
+        noise(runs, out)
+        function(runs, out)
+    except measure.MeasureError as error:
+        sys.exit(f"plots: {error}; run signoff first")
 
 
 if __name__ == "__main__":
