@@ -18,10 +18,10 @@ Cm inp m 5p
 Vm m inn dc 0 ac {mode==0 ? 1 : 0}
 
 * the blocks exactly as in bielec, with F and VCMFB broken by the probes
-xctrl   en range rdy ben sela selb vdd 0 bielec_ctrl
-xbias   ibias ben pb nb vref rdy vdd 0 bielec_bias
-xcore   inp inn d1p d1n fp fn sela selb vdd 0 bielec_core
-xinbias inp inn fp fn pb vdd 0 bielec_inbias
+xctrl   en range rdy ack ben sela selb req vdd 0 bielec_ctrl
+xbias   ibias ben req pb nb vref rdy ack soft vdd 0 bielec_bias
+xcore   inp inn d1p d1n fp fn xp xn sela selb vdd 0 bielec_core
+xinbias inp inn fp fn xp xn pb soft vdd 0 bielec_inbias
 xstage2 d1p d1n gp gn pb nb vdd 0 bielec_stage2
 xout    gp gn fdp fdn outp outn pb vcd vdd 0 bielec_out
 xcmfb   outp outn vref pb vcm vdd 0 bielec_cmfb

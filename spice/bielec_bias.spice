@@ -3,7 +3,7 @@
 * Bias lines, input replica reference and ready flag
 * ==========================================================================
 
-.subckt bielec_bias IBIAS BEN PB NB VREF RDY VDD VSS
+.subckt bielec_bias IBIAS BEN REQ PB NB VREF RDY ACK SOFT VDD VSS
 
 * ---------------------------------------------------------------- enable --
 
@@ -120,6 +120,13 @@ XMrdyn2   RDY       disable   VSS       VSS  sky130_fd_pr__nfet_01v8      W=0.65
 * VSS against the coupling from the rising supply.
 * 20 fF against coupling
 XCrdy     RDY       VSS       sky130_fd_pr__cap_mim_m3_1  W=3   L=3
+
+* --------------------------------------------------------------- release --
+
+* placeholder until the release timer is drawn: ACK follows BEN, SOFT held off
+XMackp    ACK       disable   VDD       VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMackn    ACK       disable   VSS       VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMsoftoff SOFT      VDD       VSS       VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * ----------------------------------------------------------- wire loads --
 

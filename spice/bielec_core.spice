@@ -2,7 +2,7 @@
 * bielec_core.spice
 * Input pair, feedback network and range switches
 *------------------------------------------------------------------------------
-.subckt bielec_core INP INN D1P D1N FP FN SELA SELB VDD VSS
+.subckt bielec_core INP INN D1P D1N FP FN XP XN SELA SELB VDD VSS
 
 * input pair
 * lvt, 9 uA each: V_GS 0.37 V at fast_hot keeps Mo1 saturated

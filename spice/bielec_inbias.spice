@@ -2,7 +2,7 @@
 * bielec_inbias.spice
 * Input bias by replica-biased pseudo-resistors
 *------------------------------------------------------------------------------
-.subckt bielec_inbias INP INN FP FN PB VDD VSS
+.subckt bielec_inbias INP INN FP FN XP XN PB SOFT VDD VSS
 
 * Each side holds IN to F with a long nfet channel in an isolated p-well on F.
 * Its gate comes from a replica diode whose source and well are also on F, so
