@@ -9,7 +9,7 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS   := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all ctrl sim pytest signoff test plots clean
+.PHONY: all ctrl layout sim pytest signoff test plots clean
 
 all: ctrl
 .DELETE_ON_ERROR:
@@ -30,6 +30,21 @@ build/bielec_ctrl.spice: rtl/bielec_ctrl.sv rtl/bielec_ctrl.tcl scripts/ctrl_spi
 	$(PYTHON) scripts/ctrl_spice.py --json build/bielec_ctrl.json --cells $(CELLS) --out $@
 
 # -----------------------------------------------------------------------------
+# Core layout
+# -----------------------------------------------------------------------------
+
+layout: build/bielec_core.gds
+
+# the klayout Python module, or KLayout itself where PYTHON_EXE is not set
+build/bielec_core.gds: layout/bielec_core.py
+	mkdir -p build
+ifneq ($(PYTHON_EXE),)
+	$(PYTHON_EXE) layout/bielec_core.py $@
+else
+	klayout -zz -rd out=$@ -r layout/bielec_core.py
+endif
+
+# -----------------------------------------------------------------------------
 # Main job: the whole circuit at typical, both ranges
 # -----------------------------------------------------------------------------
 
@@ -46,7 +61,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration runs whole; only SIGNOFF PASS or OPEN exits 0
-signoff: build/bielec_ctrl.spice
+signoff: build/bielec_ctrl.spice build/bielec_core.gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -10,8 +10,11 @@ XM1P D1P INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58
 XM1N D1N INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * transfer resistor
-* 19.3 kOhm at tt, centred from the corner runs; wide for matching
-XR1 FP FN VSS sky130_fd_pr__res_high_po W=1.41 L=82.7
+* two straight segments joined in metal, as drawn; 19.6 kOhm at tt with both
+* segments' heads, wide for matching
+.param r1_length=82.7
+XR1A FP R1M VSS sky130_fd_pr__res_high_po W=1.41 L={r1_length/2}
+XR1B R1M FN VSS sky130_fd_pr__res_high_po W=1.41 L={r1_length/2}
 
 * Ct_A, range A, top plates on INP
 * 1 pF units, four a side, one common-centroid array with Ct_B
@@ -35,23 +38,13 @@ XCBN3 INN XN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCBN4 INN XN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * range switches
-* Each sits in an isolated p-well tied to its own F, so every junction on
-* INP or X returns to F and none draws current through the input bias.
+* Each side's pair sits in an isolated p-well tied to its own F, so every
+* junction on INP or X returns to F and none draws current through the input
+* bias. The well's junction to its deep n-well (on VDD) is not a device that
+* Magic extracts, so it is left out here as in the layout.
 * Small, to keep under 20 fF a side; R_on of a few kOhm is far above the loop.
-XSAP XP SELA INP FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBP XP SELB FP  FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAN XN SELA INN FN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBN XN SELB FN  FN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* isolated p-well to deep n-well, one per side
-XDWP FP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40p perim=26u
-XDWN FN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40p perim=26u
-
-* est. wire load
-CWIP INP VSS 10f
-CWIN INN VSS 10f
-CWFP FP VSS 15f
-CWFN FN VSS 15f
-CWDP D1P VSS 5f
-CWDN D1N VSS 5f
+XSAP XP SELA INP FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.45 as=0.45 pd=2.9 ps=2.9
+XSBP XP SELB FP  FP sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.45 as=0.45 pd=2.9 ps=2.9
+XSAN XN SELA INN FN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.45 as=0.45 pd=2.9 ps=2.9
+XSBN XN SELB FN  FN sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.45 as=0.45 pd=2.9 ps=2.9
 .ends bielec_core
