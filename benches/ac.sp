@@ -21,16 +21,59 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 
 .control
 set num_threads=1
+
+* The inputs are held by leakage alone, so the operating point needs gmin
+* stepping with more iterations than the defaults. Where that still fails, the
+* transient operating point runs from power-up until the release window that
+* RDY opens has closed, because a shorter one ends in the cleared state.
+option itl1=1000 itl2=1000
+optran 1 1 1 1u 150m 0
 let fstart = 0.01
 let vf = vector(2)
 let gk = vector(2)
 let fh = vector(2)
+let ok = vector(2)
 
 * range A, then range B on the same sample
 foreach r 0 1
   alterparam rng=$r
   reset
-  op
+
+  * bias ready, switches as RANGE selects, release off
+  * An operating point short of the ready state is solved once more, with the
+  * inputs started from an operating point at a higher gmin.
+  let ready = 0
+  foreach attempt 1 2
+    if ready > 0.5
+      break
+    end
+    if $attempt = 2
+      echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+      option gmin=1e-11
+      op
+      let guess_p = v(inp)
+      let guess_n = v(inn)
+      alterparam g_inp = $&guess_p
+      alterparam g_inn = $&guess_n
+      reset
+      option gmin=1e-12
+    end
+    op
+    let vs = v(vdd)
+    let rdy = v(xdut.rdy)
+    let soft = v(xdut.soft)
+    let sela = v(xdut.sela)
+    let selb = v(xdut.selb)
+    let rangeb = v(range) gt vs/2
+    let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
+    let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok
+  end
+  let ok[$r] = ready*(rangeb eq $r)
+  echo "rdy_rng{$r}_v = $&rdy"
+  echo "soft_rng{$r}_v = $&soft"
+  echo "sela_rng{$r}_v = $&sela"
+  echo "selb_rng{$r}_v = $&selb"
+
   let vf[$r] = 1000*max(abs(v(xdut.fp)-v(inp)), abs(v(xdut.fn)-v(inn)))
   ac dec 20 0.01 100k
   let gm = 1000*mag(i(vload))
@@ -38,6 +81,7 @@ foreach r 0 1
   set wr_vecnames
   set acfile = "ac_rng{$r}.dat"
   wrdata $acfile gm
+  let gm1k = -1
   meas ac gm1k find gm at=1k
   let gk[$r] = gm1k
   let gmref = gm1k/sqrt(2)
@@ -46,22 +90,29 @@ foreach r 0 1
     let fh[$r] = fstart
     echo "note: range $r high-pass corner below $&fstart Hz, printed as an upper bound"
   else
+    let fcut = -1
     meas ac fcut when gm=gmref cross=1
     let fh[$r] = fcut
   end
 end
 
-let gm_a = gk[0]
-let gm_b = gk[1]
-let ratio = gk[1]/gk[0]
-let fhp_a = fh[0]
-let fhp_b = fh[1]
-let vfi = max(vf[0], vf[1])
-echo "gm_a_ma_v = $&gm_a"
-echo "gm_b_ma_v = $&gm_b"
-echo "ratio_ba = $&ratio"
-echo "fhp_a_hz = $&fhp_a"
-echo "fhp_b_hz = $&fhp_b"
-echo "vfi_mv = $&vfi"
+* figures only from two ready operating points and two good measures
+let good = ok[0]*ok[1]*(gk[0] gt 0)*(gk[1] gt 0)*(fh[0] gt 0)*(fh[1] gt 0)
+if good > 0.5
+  let gm_a = gk[0]
+  let gm_b = gk[1]
+  let ratio = gk[1]/gk[0]
+  let fhp_a = fh[0]
+  let fhp_b = fh[1]
+  let vfi = max(vf[0], vf[1])
+  echo "gm_a_ma_v = $&gm_a"
+  echo "gm_b_ma_v = $&gm_b"
+  echo "ratio_ba = $&ratio"
+  echo "fhp_a_hz = $&fhp_a"
+  echo "fhp_b_hz = $&fhp_b"
+  echo "vfi_mv = $&vfi"
+else
+  echo "note: an operating point is not ready or a measure failed; no figures"
+end
 .endc
 .end

@@ -18,3 +18,8 @@ Rl outn nl 10k noisy=0
 Vload nl outp 0
 Clp outp 0 0.5p
 Cln outn 0 0.5p
+
+* first guesses of the input and F levels; a bench whose plain operating point
+* fails sets them from one at a higher gmin and solves again
+.param g_inp=0.4 g_inn=0.4
+.nodeset v(inp)={g_inp} v(inn)={g_inn} v(xdut.fp)={g_inp} v(xdut.fn)={g_inn}

@@ -21,12 +21,58 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 
 .control
 set num_threads=1
-op
-* The load is noiseless, so v(outp,outn) is the load current times 10 kOhm.
-noise v(outp,outn) Vm dec 40 100 10k
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat inoise_spectrum
+
+* The inputs are held by leakage alone, so the operating point needs gmin
+* stepping with more iterations than the defaults. Where that still fails, the
+* transient operating point runs from power-up until the release window that
+* RDY opens has closed, because a shorter one ends in the cleared state.
+option itl1=1000 itl2=1000
+optran 1 1 1 1u 150m 0
+
+* bias ready, switches as RANGE selects, release off
+* An operating point short of the ready state is solved once more, with the
+* inputs started from an operating point at a higher gmin.
+let ready = 0
+foreach attempt 1 2
+  if ready > 0.5
+    break
+  end
+  if $attempt = 2
+    echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+    option gmin=1e-11
+    op
+    let guess_p = v(inp)
+    let guess_n = v(inn)
+    alterparam g_inp = $&guess_p
+    alterparam g_inn = $&guess_n
+    reset
+    option gmin=1e-12
+  end
+  op
+  let vs = v(vdd)
+  let rdy = v(xdut.rdy)
+  let soft = v(xdut.soft)
+  let sela = v(xdut.sela)
+  let selb = v(xdut.selb)
+  let rangeb = v(range) gt vs/2
+  let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
+  let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok
+end
+echo "rdy_v = $&rdy"
+echo "soft_v = $&soft"
+echo "sela_v = $&sela"
+echo "selb_v = $&selb"
+
+* no data file, so no figure, from a false operating point
+if ready > 0.5
+  * The load is noiseless, so v(outp,outn) is the load current times 10 kOhm.
+  noise v(outp,outn) Vm dec 40 100 10k
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.dat inoise_spectrum
+else
+  echo "note: the operating point is not ready; no data written"
+end
 .endc
 .end

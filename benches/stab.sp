@@ -7,6 +7,9 @@ bielec stab: loop gains by balanced Tian probes
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
 
+* first guesses for the inputs and F of both copies
+.nodeset v(inp2)={g_inp} v(inn2)={g_inn} v(fp)={g_inp} v(fn)={g_inn}
+
 * EN high and RANGE from kit inverters
 Ven en_n 0 0
 Xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
@@ -50,16 +53,65 @@ Ito 0   vcm dc 0 ac {mode==2 ? cmo : 0}
 .control
 set num_threads=1
 
+* The inputs are held by leakage alone, so the operating point needs gmin
+* stepping with more iterations than the defaults. Where that still fails, the
+* transient operating point runs from power-up until the release window that
+* RDY opens has closed, because a shorter one ends in the cleared state.
+option itl1=1000 itl2=1000
+optran 1 1 1 1u 150m 0
+let pmv = vector(3)
+let fuv = vector(3)
+let t1kv = vector(3)
+let gmv = vector(3)
+set allready = 1
+
 * closed-loop transfer with the probes in place
 alterparam mode=0
 reset
-op
+
+* bias ready, switches as RANGE selects, release off, in both copies
+* An operating point short of the ready state is solved once more, with the
+* inputs started from an operating point at a higher gmin.
+let ready = 0
+foreach attempt 1 2
+  if ready > 0.5
+    break
+  end
+  if $attempt = 2
+    echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+    option gmin=1e-11
+    op
+    let guess_p = v(inp)
+    let guess_n = v(inn)
+    alterparam g_inp = $&guess_p
+    alterparam g_inn = $&guess_n
+    reset
+    option gmin=1e-12
+  end
+  op
+  let vs = v(vdd)
+  let rangeb = v(range) gt vs/2
+  let rdy = v(rdy)
+  let soft = v(soft)
+  let sela = v(sela)
+  let selb = v(selb)
+  let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
+  let selok2 = rangeb*(v(xdut.selb) gt 0.9*vs)*(v(xdut.sela) lt 0.1*vs) + (1-rangeb)*(v(xdut.sela) gt 0.9*vs)*(v(xdut.selb) lt 0.1*vs)
+  let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok*(v(xdut.rdy) gt 0.9*vs)*(v(xdut.soft) lt 0.1)*selok2
+end
+echo "rdy_v = $&rdy"
+echo "soft_v = $&soft"
+echo "sela_v = $&sela"
+echo "selb_v = $&selb"
+if ready < 0.5
+  set allready = 0
+end
+
 ac lin 1 1k 1k
 let gmcl = 1000*mag(i(vload))
 let gmtop = 1000*mag(i(vload2))
 let clerr = 100*(gmcl/gmtop - 1)
-echo "gm_cl_ma_v = $&gmcl"
-echo "cl_err_pct = $&clerr"
+set closedrun = $curplot
 
 * loops: 0 differential, 1 input CM, 2 output CM
 foreach k 0 1 2
@@ -76,52 +128,101 @@ foreach k 0 1 2
     alterparam cmo=1
   end
 
-  alterparam mode=1
-  reset
-  ac dec 20 10 1g
-  if $k = 2
-    let iv = i(vto)
-    let vx = v(vcm)
-  else
-    let iv = (i(vtp) + (1-2*$k)*(-1)*i(vtn))/2
-    let vx = (v(fdp) + (1-2*$k)*(-1)*v(fdn))/2
-  end
-  set voltrun = $curplot
-
-  alterparam mode=2
-  reset
-  ac dec 20 10 1g
-  if $k = 2
-    let iv = i(vto)
-    let vx = v(vcm)
-  else
-    let iv = (i(vtp) + (1-2*$k)*(-1)*i(vtn))/2
-    let vx = (v(fdp) + (1-2*$k)*(-1)*v(fdn))/2
+  * each probe setting from its own checked operating point
+  foreach m 1 2
+    alterparam mode=$m
+    reset
+    let ready = 0
+    foreach attempt 1 2
+      if ready > 0.5
+        break
+      end
+      if $attempt = 2
+        echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+        option gmin=1e-11
+        op
+        let guess_p = v(inp)
+        let guess_n = v(inn)
+        alterparam g_inp = $&guess_p
+        alterparam g_inn = $&guess_n
+        reset
+        option gmin=1e-12
+      end
+      op
+      let vs = v(vdd)
+      let rangeb = v(range) gt vs/2
+      let selok = rangeb*(v(selb) gt 0.9*vs)*(v(sela) lt 0.1*vs) + (1-rangeb)*(v(sela) gt 0.9*vs)*(v(selb) lt 0.1*vs)
+      let selok2 = rangeb*(v(xdut.selb) gt 0.9*vs)*(v(xdut.sela) lt 0.1*vs) + (1-rangeb)*(v(xdut.sela) gt 0.9*vs)*(v(xdut.selb) lt 0.1*vs)
+      let ready = (v(rdy) gt 0.9*vs)*(v(soft) lt 0.1)*selok*(v(xdut.rdy) gt 0.9*vs)*(v(xdut.soft) lt 0.1)*selok2
+    end
+    if ready < 0.5
+      set allready = 0
+    end
+    ac dec 20 10 1g
+    if $k = 2
+      let iv = i(vto)
+      let vx = v(vcm)
+    else
+      let iv = (i(vtp) + (1-2*$k)*(-1)*i(vtn))/2
+      let vx = (v(fdp) + (1-2*$k)*(-1)*v(fdn))/2
+    end
+    if $m = 1
+      set voltrun = $curplot
+    end
   end
 
   let t = -1/(1-1/(2*({$voltrun}.iv*vx - {$voltrun}.vx*iv) + {$voltrun}.vx + iv))
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let funity = -1
   meas ac tlow find tdb at=1k
   meas ac funity when tdb=0 fall=1
+  if funity < 0
+    set allready = 0
+  end
   meas ac phunity find tph at=funity
-  let pm = 180 + phunity
   * phase is unwrapped from 10 Hz, so a stable loop reads -180 < phase < 0 at unity
-  if $k = 0
-    echo "pm_dm_deg = $&pm"
-    echo "fu_dm_hz = $&funity"
-    echo "t1k_dm_db = $&tlow"
-  end
-  if $k = 1
-    echo "pm_cmi_deg = $&pm"
-    echo "fu_cmi_hz = $&funity"
-    echo "t1k_cmi_db = $&tlow"
-  end
-  if $k = 2
-    echo "pm_cmo_deg = $&pm"
-    echo "fu_cmo_hz = $&funity"
-    echo "t1k_cmo_db = $&tlow"
-  end
+  let pmv[$k] = 180 + phunity
+  let fuv[$k] = funity
+  let t1kv[$k] = tlow
+
+  * gain margin where the phase first reaches -180 degrees
+  meas ac f180 when tph=-180 fall=1
+  meas ac t180 find tdb at=f180
+  let gmv[$k] = -t180
+end
+
+if $allready = 0
+  echo "note: an operating point is not ready or a loop has no unity gain; no figures"
+else
+  let pm_dm = pmv[0]
+  let pm_cmi = pmv[1]
+  let pm_cmo = pmv[2]
+  let fu_dm = fuv[0]
+  let fu_cmi = fuv[1]
+  let fu_cmo = fuv[2]
+  let t1k_dm = t1kv[0]
+  let t1k_cmi = t1kv[1]
+  let t1k_cmo = t1kv[2]
+  let gmarg_dm = gmv[0]
+  let gmarg_cmi = gmv[1]
+  let gmarg_cmo = gmv[2]
+  let gmcl = {$closedrun}.gmcl
+  let clerr = {$closedrun}.clerr
+  echo "gm_cl_ma_v = $&gmcl"
+  echo "cl_err_pct = $&clerr"
+  echo "pm_dm_deg = $&pm_dm"
+  echo "fu_dm_hz = $&fu_dm"
+  echo "t1k_dm_db = $&t1k_dm"
+  echo "gmarg_dm_db = $&gmarg_dm"
+  echo "pm_cmi_deg = $&pm_cmi"
+  echo "fu_cmi_hz = $&fu_cmi"
+  echo "t1k_cmi_db = $&t1k_cmi"
+  echo "gmarg_cmi_db = $&gmarg_cmi"
+  echo "pm_cmo_deg = $&pm_cmo"
+  echo "fu_cmo_hz = $&fu_cmo"
+  echo "t1k_cmo_db = $&t1k_cmo"
+  echo "gmarg_cmo_db = $&gmarg_cmo"
 end
 .endc
 .end

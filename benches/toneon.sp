@@ -1,33 +1,48 @@
-bielec toneon: enable with a full-scale tone already present
+bielec toneon: enable under a full-scale tone, offset before and after the release
 *------------------------------------------------------------------------------
 * toneon.sp
-* Range A start-up under a 50 mV tone, mean output at 20 ms
+* EN raised under a full-scale tone in range rng
 *------------------------------------------------------------------------------
+.param rng=0 tone=1k
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
 
-* EN at 0.2 ms from a kit inverter, range A
+* EN at 0.2 ms from a kit inverter; RANGE from rng
 Ven en_n 0 pwl(0 {vdd} 0.2m {vdd} 0.200001m 0)
 Xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-Vrg rg_n 0 {vdd}
+Vrg rg_n 0 {(1-rng)*vdd}
 Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
-* microphone, full scale at 1 kHz throughout
-* The switches open near 0.32 ms, where the tone is close to its peak.
+* microphone, full scale of the range throughout
 Cm inp m 5p
-Vm m inn dc 0 sin(0 50m 1k 0)
+Vm m inn dc 0 sin(0 {0.05*(1+rng)} {tone} 0)
 
 Xdut inp inn outp outn ibias en range vdd 0 bielec
 
+* the tone frequency as a node, for the control block
+Vtone tone_hz 0 {tone}
+
 .control
 set num_threads=1
+
+* The release logic switches within ns in a run of over 100 ms. Steps above
+* about 1 us let Newton settle a latch or the timer in the wrong state at those
+* edges, so the step is capped there. The latch nodes hold about 1 fC, below
+* the default charge tolerance, and Gear leaves no ringing on the logic.
+option method=gear chgtol=1e-16 reltol=1e-4
+
 alterparam ramp=1
 reset
-tran 1u 20m 0 1u
+tran 1u 130m 0 1u
 
-* one whole period, 20 ms after power-up
-meas tran iavg avg i(vload) from=19m to=20m
-let ios = 1e6*iavg
-echo "ios_ua = $&ios"
+let soft = v(xdut.soft)
+let iod = i(vload)
+let freq = v(tone_hz)
+let change = 0.2m
+let tone = freq[0]
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat iod soft
+print change tone > mode_info.txt
 .endc
 .end

@@ -2,8 +2,8 @@
 bielec design failures
 ==============================
 
-Each failure met while building the first transistor cut is listed with its cause and the fix that
-went into the design. Figures are schematic simulations at the corner named.
+Each failure met while building bielec is listed with its cause and the fix that went into the
+design. Figures are simulations at the corner named, on the schematic unless they say extracted.
 
 1. Deep n-well diode with no operating point
 =============================================
@@ -54,44 +54,114 @@ above the unity gain of about 4 MHz, and pm_cmo is 72.7 to 74.5 degrees at every
 7. Offset stored when enabled under sound
 =========================================
 
-Raising EN while a full-scale 1 kHz tone is present stores the tone's value at the instant RDY opens
-the range switches on Ct. The stored charge drains only through R_p, with a time constant of 25 to
-40 ms since the input bias was made controlled (item 8), so the mean output current 20 ms after
-power-up is -1.6 to -2.6 uA (bench toneon) against the offset limit of 1 uA. With the earlier leakage
-pfets it was -4.7 to -5.5 uA in the fifth ms and decayed over seconds.
+Raising EN while a full-scale 1 kHz tone is present stores the tone's value on Ct at the instant RDY
+opens the range switches, and a change of RANGE under sound stores part of the signal in the same
+way. With a replica-biased input channel the charge drained with R_p Ct (25 to 40 ms) and the mean
+output 20 ms after power-up was -1.6 to -2.6 uA (bench toneon) against the offset limit of 1 uA. With
+the specification's leakage pfets it would drain over seconds at 27 C and far longer cold.
 
-A soft release was tried. When RDY rose, a pfet on a slow line SOFT added about 10 uA to each side's
-replica current, which moved the high-pass corner to about 1.5 kHz, and a weak-inversion lift stack
-raised SOFT to VDD within about 3 ms, so the corner fell back exponentially. It brought toneon to
--0.07 to -0.33 uA and held every other row. It was withdrawn because the operating point became
-ill-conditioned. SOFT ends on tens of MOhm of lift stack, and Newton with gmin stepping failed in
-one to five of every 30 mismatch samples of ac, offset and psrr. ngspice then fell back to a
-transient that ends before the ready delay, so those samples were judged in the cleared state, with
-RDY low. Nodesets on RDY, SOFT, SOFTN and the replica gates, a smaller gmin, a tighter abstol, KLU,
-noopiter and a regenerative pull-up on SOFT each moved the failures to other samples or made them
-worse (KLU and noopiter converged some samples to a wrong state, with ratio_ba far from 0.5). Not
-fixed yet; listed as open. A release line that is strongly driven at the end of the release is
-needed.
+A first soft release, a boost of the replica current after RDY, met the row but was withdrawn. Its
+line ended on tens of MOhm, so in one to five of every 30 mismatch samples Newton fell back to a
+transient operating point that ended before RDY, and ac, offset and psrr were judged in the cleared
+state.
+
+Fixed by the release window. Any change of SELA or SELB sets REQ in the control logic, the timer in
+bielec_bias restarts and drives SOFT, and two release channels per side (INP to F and INP to X) put a
+corner across each Ct that falls smoothly over about 60 to 110 ms. SOFT ends driven to VSS by a
+comparator. The mode-change rows (toneon, rangeab, rangeba, before and after the close, 1 kHz and
+100 Hz) now lie within 0.07 uA at every corner.
 
 8. One-sided input leakage
 ==========================
 
-0.9 pA into INP alone, within the port table's 1 pA, can return only through INP's input bias. With
-anti-parallel diode-connected hvt pfets that resistance was pure leakage, hundreds of GOhm below 85 C,
-so F_P moved by up to 180 mV and the output offset was 7.7 uA at tt and 8.6 uA at slow_cold (bench
-leak) against the offset limit of 1 uA. The input bias is now a long nfet channel per side in an
-isolated p-well on F, whose gate comes from a diode-connected replica fed about 33 nA from PB. Both run
-in weak inversion, so R_p follows the replica current and lies between 5.9 and 10.2 GOhm at every
-corner. The leak bench now gives 0.25 to 0.48 uA.
+0.9 pA into INP alone can return only through INP's input bias. With the specification's
+anti-parallel diode-connected pfets, whose resistance is leakage alone, F_P moves by 175 mV at tt
+and the output offset is 9.3 uA (bench leak, extracted core, gmin cut to 1e-16 S). At 85 C the pfets
+conduct about 1.3e-10 S and the same current gives 0.42 uA.
 
-Three steps failed on the way.
+A replica-biased nfet channel held R_p between 5.9 and 10.2 GOhm at every corner and met the case,
+but it departed from the specification's input bias and was a third of the input noise power at tt.
+It was removed and the pfets restored (W=5 um, L=1.6 um, R_p of 8.0 GOhm at fast_hot). The 0.9 pA
+case is kept as a listed miss. The pfets pass 0.9 pA only at a forward voltage of about 175 mV at
+27 C, while 1 uA of load current corresponds to about 20 mV of differential F across R1. The port
+leakage limit is stated per corner instead: 4 fA at 27 C and 1.5 pA at 85 C (bench leak).
 
-- A pfet channel with a pfet replica needs its gate 0.65 to 0.86 V below F (regular and hvt), and F
-  sits at only 0.36 to 0.49 V, so the gate would fall below VSS. An lvt pfet fits, but its R_p spread
-  about three times across the corners. Nfets in a p-well on F fit the headroom.
-- With ten nfet units of W=0.42 um and L=8 um, and the old pfet pair kept beside them, R_p at fast_hot
-  was only 4.2 GOhm against the 6 GOhm that the noise budget needs. The pair and the core's own
-  leakage sat in parallel, and the L=8 um units lost resistance when hot. The pair was removed.
-- Eleven L=8 um units without the pair still gave 4.97 GOhm at fast_hot. The units are now L=16 um,
-  whose resistance rises with temperature, and the replica is denser (L=0.5 um). Eight units give
-  6.55 GOhm at fast_hot.
+9. Ringing at the clip edges
+============================
+
+Driven beyond full scale, the output rang on entering and leaving its clip: 8.1 and 9.9 uA of ring
+at slow_cold in ranges A and B, 1.9 and 7.4 uA at tt (bench overrange). The plain Miller capacitor
+from G to F, with its nulling resistor, fed G forward into F. Once Mo1 on the clipping side neared
+cut-off, 1/gm_o outgrew Rz and that path set the loop gain above the Miller pole. A DC-injected swing
+showed the one-sided input loop at -36 degrees at 9.5 uA of the 10 uA clip (slow_cold, range A).
+
+Fixed by driving Cc from F through a pfet_01v8_lvt follower (W=100 um, L=0.5 um, about 17 uA), which
+passes F to Cc and nothing back. Followers of 10 uA gave pm_cmi of 36 to 52 degrees at slow_cold,
+14 uA a gain margin of 5.6 dB, and widths of 40, 100 and 200 um at 16 to 20 uA 6.7 to 8.8 dB. The
+ring is now at most 0.083 uA and every loop keeps at least 85 degrees over the whole swing.
+
+10. Ringing through NB in the clip
+==================================
+
+With the follower in place, slow_cold range A still rang at about 220 kHz (1.05 uA) on entry into
+the clip. The cut-off side's G fell to VSS, its NB sink entered triode, and its gate-drain capacitance
+moved NB by 29 mV, which moved the other side's sink. A 10 pF MIM capacitor from NB to VSS removes it.
+
+11. Input common-mode margin at slow_cold
+=========================================
+
+pm_cmi was 51.5 degrees at slow_cold in range B. R1 is 14% high and gm_o 18% high there, which lifted
+the gain floor that Cc and Rz leave above unity and moved the crossing to 15 MHz, near the mirror
+pole. The follower of item 9 removed the floor, and pm_cmi is now 86 to 99 degrees (extracted core).
+
+12. Operating points with inputs held by leakage
+================================================
+
+With the leakage pfets, INP and INN are held by about 1e-12 S, and the operating point became hard
+to find. Newton failed, ngspice's transient fallback ended after 10 us in the cleared state (RDY
+low), and figures were computed there. The noise analysis, which solves its own operating point,
+failed at tt and slow_cold even after the .op before it had converged, and gave 1.4e8 uV rms. Extra
+gmin steps, KLU, pivot settings and source stepping did not help. Three changes fixed it: every bench
+that starts from .op allows 1000 iterations for the operating point and for each gmin step (itl1 and
+itl2), which lets true gmin stepping finish; the transient fallback runs for 150 ms from power-up,
+past the close of the release window; and nodesets start the inputs and F at 0.4 V, or at the levels
+of an operating point at gmin 1e-11 S when a bench retries. Each bench still shows RDY, SOFT and the
+switch state before it prints a figure.
+
+13. No leakage figure at -40 C
+==============================
+
+At -40 C the leakage pfets conduct about 1e-17 S. No operating point of the whole amplifier
+converges with gmin below 1e-14 S, with any of the gmin step factors, iteration limits, KLU or pivot
+settings tried, so a leakage figure at slow_cold cannot be made free of gmin. The leak bench prints
+no figure there and the rows stand on the pending list.
+
+14. Isolated-well diodes in LVS
+===============================
+
+The schematic modelled each switch's isolated p-well with a pw2dn diode to its deep n-well. Magic
+extracts no device for that junction, and LVS reported it as unmatched. The diodes were removed
+from the core's schematic. The wells are still drawn.
+
+15. Top-plate metal counted as wiring
+=====================================
+
+With metal 4 covering each MIM top plate, Magic counted 172 fF per group of metal 4 over capm as
+wiring between the plates, which the top plate shields in silicon. Metal 4 is now a 4 um pad over a
+via array at the centre of each unit, which leaves 24 fF per group.
+
+16. F to X coupling in the array
+================================
+
+F and X lines 0.8 um apart, tabs crossing them and trunks 1 um apart gave 22.8 fF between FP and XP.
+That added to Ct_A in range A and moved core.ratio_ba to 0.5030. F and X tabs now point into
+different channels and the X trunk runs outside the INP trunk, which leaves 7.3 fF and a ratio of
+0.5012 (extracted).
+
+17. Transfer after extraction
+=============================
+
+R1 drawn as two straight segments carries one more head resistance (about 1.1%), and with the
+extracted array the transfer fell by about 2.5%. transfer_a at slow_cold came to 0.10189 mA/V against
+0.10125 (extracted core, R1 82.7 um). R1 was re-centred to 80.5 um, which gives 0.12899 at tt,
+0.10456 at slow_cold and 0.16421 at fast_hot.

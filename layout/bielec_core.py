@@ -10,7 +10,7 @@ from collections import namedtuple
 import klayout.db as db
 
 # total length of R1, the sum of its two segments; the schematic's r1_length
-R1_LENGTH = 82.7
+R1_LENGTH = 80.5
 
 # -----------------------------------------------------------------------------
 # Layers and rules (um)

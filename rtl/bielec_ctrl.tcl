@@ -14,9 +14,9 @@ set out_json build/bielec_ctrl.json
 set dont_use {sky130_fd_sc_hd__probe_p_* sky130_fd_sc_hd__probec_p_* sky130_fd_sc_hd__lpflow_*}
 
 # Elaborate
-read_slang rtl/bielec_ctrl.sv --top bielec_ctrl
-hierarchy -check -top bielec_ctrl
 read_liberty -lib $liberty
+read_slang rtl/bielec_ctrl.sv --top bielec_ctrl -D SYNTHESIS
+hierarchy -check -top bielec_ctrl
 
 # Map to cells
 synth -flatten -top bielec_ctrl

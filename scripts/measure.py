@@ -290,6 +290,102 @@ def integrated_noise(freq, density, low, high):
 
 
 # -----------------------------------------------------------------------------
+# Ringing about a smooth envelope
+# -----------------------------------------------------------------------------
+
+GRID_PER_SPAN = 100
+
+
+def local_quadratic(values, half):
+    """Least-squares quadratic through each run of 2*half+1 points, read at its centre.
+
+    The first and last half points have no full run and come back as NaN.
+    """
+    values = np.asarray(values, dtype=float)
+    if half < 1 or len(values) < 2 * half + 1:
+        raise MeasureError(f"need at least {2 * half + 1} points for a fit over {half} a side")
+    offsets = np.arange(-half, half + 1, dtype=float)
+    basis = np.vstack((np.ones_like(offsets), offsets, offsets ** 2)).T
+    weights = np.linalg.pinv(basis)[0]
+    fitted = np.full(len(values), np.nan)
+    fitted[half:-half] = np.convolve(values, weights[::-1], mode="valid")
+    return fitted
+
+
+def envelope(time, values, start, stop, span):
+    """Values on a uniform grid over start..stop and their local quadratic fit over
+    plus and minus span; returns the grid, the values and the fit."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not span > 0:
+        raise MeasureError("the fit span must be positive")
+    if not stop > start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    if start - span < time[0] or stop + span > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s with a fit span of {span:g} s lies outside the data "
+            f"({time[0]:g} to {time[-1]:g} s)")
+
+    keep = np.append(np.diff(time) > 0, True)
+    time = time[keep]
+    values = values[keep]
+    first = max(np.searchsorted(time, start - span, side="right") - 1, 0)
+    last = min(np.searchsorted(time, stop + span, side="left"), len(time) - 1)
+    step = np.max(np.diff(time[first:last + 1]))
+    limit = span / 10
+    if step > limit * (1 + 1e-6):
+        raise MeasureError(f"data too coarse: a step of {step:g} s in the window, at most {limit:g} s")
+
+    grid_step = span / GRID_PER_SPAN
+    grid = np.arange(start - span, stop + span + grid_step / 2, grid_step)
+    samples = np.interp(grid, time, values)
+    fitted = local_quadratic(samples, GRID_PER_SPAN)
+    inside = (grid >= start) & (grid <= stop) & np.isfinite(fitted)
+    return grid[inside], samples[inside], fitted[inside]
+
+
+def ring_peak(time, values, start, stop, span):
+    """Largest departure of values from their local quadratic fit over plus and minus
+    span, taken over start..stop; returns the departure and its time.
+
+    A clip corner leaves a small departure; ringing much faster than span does not fit.
+    """
+    grid, samples, fitted = envelope(time, values, start, stop, span)
+    departure = np.abs(samples - fitted)
+    index = int(np.argmax(departure))
+    return float(departure[index]), float(grid[index])
+
+
+def clip_levels(vm, iod, linear_share=0.25, clipped_share=0.9):
+    """Clip levels of iod (highest and lowest) once a drive vm has been shown to clip.
+
+    The small-signal gain is fitted where |vm| is below linear_share of its peak. Each
+    side must stay below clipped_share of what that gain would give at the drive's peak.
+    """
+    vm = np.asarray(vm, dtype=float)
+    iod = np.asarray(iod, dtype=float)
+    peak = np.max(np.abs(vm))
+    if not peak > 0:
+        raise MeasureError("no drive in vm")
+    small = np.abs(vm) <= linear_share * peak
+    if np.count_nonzero(small) < 10 or np.ptp(vm[small]) < linear_share * peak:
+        raise MeasureError("too few small-signal points to fit the gain")
+    gain, offset = np.polyfit(vm[small], iod[small], 1)
+    if gain <= 0:
+        raise MeasureError(f"swapped differential legs: the small-signal gain is {gain * 1e3:.4g} mA/V")
+
+    high = float(np.max(iod))
+    low = float(np.min(iod))
+    expected_high = offset + gain * np.max(vm)
+    expected_low = offset + gain * np.min(vm)
+    if high - offset > clipped_share * (expected_high - offset):
+        raise MeasureError(f"no positive clip: iod reaches {high * 1e6:.4g} uA of a linear {expected_high * 1e6:.4g} uA")
+    if low - offset < clipped_share * (expected_low - offset):
+        raise MeasureError(f"no negative clip: iod reaches {low * 1e6:.4g} uA of a linear {expected_low * 1e6:.4g} uA")
+    return high, low, gain
+
+
+# -----------------------------------------------------------------------------
 # Post script support
 # -----------------------------------------------------------------------------
 

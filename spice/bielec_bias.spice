@@ -123,10 +123,100 @@ XCrdy     RDY       VSS       sky130_fd_pr__cap_mim_m3_1  W=3   L=3
 
 * --------------------------------------------------------------- release --
 
-* placeholder until the release timer is drawn: ACK follows BEN, SOFT held off
-XMackp    ACK       disable   VDD       VDD  sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-XMackn    ACK       disable   VSS       VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XMsoftoff SOFT      VDD       VSS       VSS  sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* The release timer holds the timer node at the on level while REQ is high and
+* then lets a trickle current charge it towards VDD. The timer device turns
+* that ramp into a falling current, square law from the on level down to a
+* few nA, and the replica gives SOFT the gate voltage at which a release
+* channel on F carries a fixed share of it. The channels' conductance thus
+* follows the current and not the gate voltage.
+
+* request, inverted
+XMreqn    request_b REQ       VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMreqp    request_b REQ       VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+
+* trickle reference, about 65 nA
+XMtrs1    trs1      PB        VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs2    trs2      PB        trs1      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs3    trs3      PB        trs2      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs4    trs4      PB        trs3      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs5    trs5      PB        trs4      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs6    trs6      PB        trs5      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs7    trs7      PB        trs6      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs8    trs8      PB        trs7      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs9    trs9      PB        trs8      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrs10   trickle   PB        trs9      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMtrd     trickle   trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
+
+* The trickle is divided by 19 twice in weak inversion. Wide units keep the
+* ratio free of narrow-channel effects, so the ramp keeps its length at every
+* corner.
+XMdiv1    divide    trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=2.2   L=8     ad=0.638    as=0.638    pd=4.98    ps=4.98
+XMdivp    divide    divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+XMdivq    fine      divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+XMfine    fine      fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
+
+* timer charge, about 160 pA
+XMdis     charge    fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=2     L=8     ad=0.58     as=0.58     pd=4.58    ps=4.58
+XMchgp    charge    charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+XMchg     timer     charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+
+* timer capacitor, on VDD like the timer device's source
+XCtimer   timer     VDD       sky130_fd_pr__cap_mim_m3_1  W=120  L=120
+
+* on level: a copy of the timer device as a diode at the trickle current
+XMlev     level     level     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMlevs    level     trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
+
+* reset switch; the lvt pfet still conducts at the on level at slow_cold
+XMsetn    timer     REQ       level     VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMsetp    timer     request_b level     VDD  sky130_fd_pr__pfet_01v8_lvt   W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* timer device into the replica, and two equal copies for the comparators
+* A single long unit has no inner node to float when it is off.
+XMtim     replica   timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMlive    live      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMfull    full      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* comparator references: end at about 1% of the on level, ACK at 70%
+XMend     live      fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=8.4   L=8     ad=2.436    as=2.436    pd=17.38   ps=17.38
+XMthr     full      trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=29.4  L=8     ad=8.526    as=8.526    pd=59.38   ps=59.38
+XMliveoff live      disable   VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMfulloff full      disable   VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* The comparator outputs are slowed to tens of us, so neither can flip in one
+* simulator step and carry the logic into a false acknowledge or close with it.
+XClive    live      VSS       sky130_fd_pr__cap_mim_m3_1  W=7    L=7
+XCfull    full      VSS       sky130_fd_pr__cap_mim_m3_1  W=16   L=16
+
+* closed = NOR(live, REQ)
+XMclp1    clp1      live      VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMclp2    closed    REQ       clp1      VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMcln1    closed    live      VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMcln2    closed    REQ       VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMopn     opened    closed    VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMopp     opened    closed    VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+
+* end of the window: the timer to VDD, which also holds it there at rest
+XMtimoff  timer     opened    VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* ACK = REQ and full
+XMakp1    ack_b     REQ       VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMakp2    ack_b     full      VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMakn1    ack_b     REQ       akn1      VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMakn2    akn1      full      VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMackp    ACK       ack_b     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMackn    ACK       ack_b     VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* replica of a release channel unit, p-well on VREF, which sits within about
+* 10 mV of F at every corner
+XMrep1    replica   replica   VREF      VREF sky130_fd_pr__nfet_01v8       W=100   L=0.5   ad=29.0     as=29.0     pd=200.58  ps=200.58
+XMrep2    replica   replica   VREF      VREF sky130_fd_pr__nfet_01v8       W=100   L=0.5   ad=29.0     as=29.0     pd=200.58  ps=200.58
+XDWrep    VREF      VDD       sky130_fd_pr__model__parasitic__diode_pw2dn area=400p perim=80u
+
+* SOFT follows the replica during the window and is driven to VSS after it
+XMpassn2  SOFT      opened    replica   VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMpassp2  SOFT      closed    replica   VDD  sky130_fd_pr__pfet_01v8       W=0.84  L=0.15  ad=0.2436   as=0.2436   pd=2.26    ps=2.26
+XMsoftoff SOFT      closed    VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=0.15  ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 
 * ----------------------------------------------------------- wire loads --
 
@@ -138,5 +228,7 @@ Cwire_nb    NB    VSS  5f
 Cwire_vref  VREF  VSS  3f
 * est. wire load
 Cwire_rdy   RDY   VSS  3f
+* est. wire load
+Cwire_soft  SOFT  VSS  10f
 
 .ends bielec_bias

@@ -26,12 +26,20 @@ XC0N OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps
 XCSP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCSN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Miller compensation with nulling resistor, G to F
-* Cc sized on the input CM loop in range B; Rz about 1.5/gm_o
-XRZP GP ZP VSS sky130_fd_pr__res_high_po W=1.41 L=50
-XRZN GN ZN VSS sky130_fd_pr__res_high_po W=1.41 L=50
-XCCP ZP FP sky130_fd_pr__cap_mim_m3_1 W=60 L=60
-XCCN ZN FN sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+* Miller compensation through a follower, F to G
+* A plain Cc from G to F feeds G forward into F. Once Mo1 nears cut-off, 1/gm_o
+* outgrows any Rz, that path sets the loop gain above the Miller pole and the
+* loop rings at each clip edge. The follower passes F to Cc but nothing back, and
+* its 1/gm of about 3 kOhm takes the place of Rz.
+* lvt and wide for a low 1/gm; own n-well on its source
+XYP VSS FP YP YP sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XYN VSS FN YN YN sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* about 17 uA; short, so PB carries little more gate area
+XBP YP PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBN YN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cc sized on the input CM loop in range B
+XCCP YP GP sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+XCCN YN GN sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 
 * est. wire load
 CWOP OUTP VSS 10f

@@ -24,6 +24,12 @@ XMN GN D1N VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 
 XKP GP NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKN GN NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* NB decoupling
+* In the clip, G of the cut-off side falls to VSS, its sink enters triode and
+* its gate-drain capacitance couples G into NB, which moves the other side's
+* sink. That loop rang at 200 kHz on entry into the clip at slow_cold.
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+
 * est. wire load
 CWGP GP VSS 5f
 CWGN GN VSS 5f

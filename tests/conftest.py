@@ -43,6 +43,19 @@ def figures(stdout):
     return result
 
 
+@pytest.fixture(scope="session")
+def ngspice_cases(tmp_path_factory):
+    """Run the known-answer decks of tests/cases in ngspice; returns the folder of their data files."""
+    folder = tmp_path_factory.mktemp("ngspice_cases")
+    for deck in ("rc_func.cir", "rc_noise.cir"):
+        result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+        data = folder / deck.replace(".cir", ".dat")
+        if result.returncode != 0 or not data.exists():
+            pytest.fail(f"ngspice failed on {deck}: {result.stderr[-2000:]}")
+    return folder
+
+
 @pytest.fixture
 def uneven_time():
     """Non-uniform time points from 0 to 6 ms, steps of 0.2 to 1.8 us."""

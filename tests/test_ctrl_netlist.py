@@ -69,7 +69,7 @@ def test_netlist_structure(kit, netlist):
     lines = netlist.splitlines()
     assert "generated" in lines[0]
     subckt = [line for line in lines if line.lower().startswith(".subckt")]
-    assert subckt == [".subckt bielec_ctrl EN RANGE RDY BEN SELA SELB VDD VSS"]
+    assert subckt == [".subckt bielec_ctrl EN RANGE RDY ACK BEN SELA SELB REQ VDD VSS"]
 
     pins = cell_pins(kit["cells"])
     instances = [line.split() for line in lines if line.startswith("X")]
@@ -88,7 +88,7 @@ def test_netlist_structure(kit, netlist):
                 assert net == "VSS", fields
             elif pin in ("X", "Y", "HI", "LO", "Q", "Q_N"):
                 driven.add(net)
-    assert {"BEN", "SELA", "SELB"} <= driven
+    assert {"BEN", "SELA", "SELB", "REQ"} <= driven
 
 
 # -----------------------------------------------------------------------------
@@ -163,7 +163,8 @@ VSS    vss   0 0
 VEN    en    0 {pwl(lambda k: k >> 2 & 1)}
 VRANGE range 0 {pwl(lambda k: k >> 1 & 1)}
 VRDY   rdy   0 {pwl(lambda k: k & 1)}
-XCTRL  en range rdy ben sela selb vdd vss bielec_ctrl
+VACK   ack   0 0
+XCTRL  en range rdy ack ben sela selb req vdd vss bielec_ctrl
 CBEN   ben   0 5f
 CSELA  sela  0 5f
 CSELB  selb  0 5f
@@ -194,3 +195,92 @@ wrdata ctrl.dat ben sela selb
             target = VDD if high else 0.0
             assert abs(level - target) < 0.1 * VDD, (
                 f"EN={enable} RANGE={range_b} RDY={ready}: {name.upper()} at {level:.3f} V")
+
+
+# -----------------------------------------------------------------------------
+# Release request in ngspice
+# -----------------------------------------------------------------------------
+
+# Inputs as (time in us, EN, RANGE, RDY, ACK), each held until the next row;
+# each check is (time in us, expected REQ).
+SEQUENCE = [
+    (0.0, 0, 0, 0, 0),
+    (1.0, 1, 0, 0, 0),
+    (2.0, 1, 0, 1, 0),
+    (4.0, 1, 0, 1, 1),
+    (5.0, 1, 0, 1, 0),
+    (7.0, 1, 1, 1, 0),
+    (7.1, 1, 0, 1, 0),
+    (9.0, 1, 0, 1, 1),
+    (10.0, 1, 0, 1, 0),
+    (12.0, 1, 1, 1, 0),
+    (13.0, 0, 1, 1, 0),
+    (14.0, 0, 1, 0, 0),
+    (15.0, 1, 1, 0, 0),
+    (16.0, 1, 1, 1, 0),
+]
+CHECKS = [
+    (0.9, 0),    # EN low holds REQ reset
+    (1.9, 0),    # no change before RDY
+    (3.9, 1),    # RDY rising requests a release
+    (4.9, 0),    # ACK clears it
+    (6.9, 0),    # and it stays clear
+    (8.9, 1),    # a 100 ns RANGE pulse is caught
+    (9.9, 0),
+    (11.9, 0),
+    (12.9, 1),   # a change to range B
+    (13.9, 0),   # EN dropping resets REQ at once
+    (15.9, 0),   # EN back, RDY still low: no request
+    (17.9, 1),   # RDY rising again
+]
+
+
+def sequence_pwl(column):
+    points = []
+    for index, row in enumerate(SEQUENCE):
+        level = VDD * row[column]
+        time = row[0] * 1e-6
+        if index and SEQUENCE[index - 1][column] != row[column]:
+            points.append((time, VDD * SEQUENCE[index - 1][column]))
+            points.append((time + EDGE, level))
+        elif not index:
+            points.append((time, level))
+    return "PWL(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def test_release_request(kit, netlist, tmp_path):
+    deck = f"""bielec_ctrl release request
+.lib {kit['models']} tt
+.include {kit['cells']}
+.include {NETLIST}
+.temp 27
+
+VDD    vdd   0 {VDD}
+VSS    vss   0 0
+VEN    en    0 {sequence_pwl(1)}
+VRANGE range 0 {sequence_pwl(2)}
+VRDY   rdy   0 {sequence_pwl(3)}
+VACK   ack   0 {sequence_pwl(4)}
+XCTRL  en range rdy ack ben sela selb req vdd vss bielec_ctrl
+CREQ   req   0 5f
+
+.control
+set num_threads=1
+tran 1n 18u
+let req = v(req)
+set wr_singlescale
+set wr_vecnames
+wrdata ctrl.dat req
+.endc
+.end
+"""
+    (tmp_path / "ctrl.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ctrl.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    data = measure.read_table(tmp_path / "ctrl.dat", "time", ["req"])
+    for time, high in CHECKS:
+        level = float(np.interp(time * 1e-6, data["time"], data["req"]))
+        target = VDD if high else 0.0
+        assert abs(level - target) < 0.1 * VDD, f"REQ at {time} us is {level:.3f} V"

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import measure
-from conftest import CASES, figures, run_post, write_wrdata
+from conftest import figures, run_post, write_wrdata
 
 FREQ = 1e3
 OMEGA = 2 * math.pi * FREQ
@@ -214,8 +214,8 @@ def test_wrong_scale_fails(tmp_path):
         measure.read_table(tmp_path / "a.dat", "time", ["vm"])
 
 
-def test_ngspice_file_is_read():
-    table = measure.read_table(CASES / "rc_noise.dat", "frequency", ["inoise_spectrum"])
+def test_ngspice_file_is_read(ngspice_cases):
+    table = measure.read_table(ngspice_cases / "rc_noise.dat", "frequency", ["inoise_spectrum"])
     assert len(table["frequency"]) == 81
     assert table["frequency"][0] == 10
 
@@ -258,8 +258,8 @@ def test_post_func_window_outside_data_fails(tmp_path, uneven_time):
     assert result.stdout == ""
 
 
-def test_post_func_on_ngspice_data(tmp_path):
-    shutil.copy(CASES / "rc_func.dat", tmp_path / "func.dat")
+def test_post_func_on_ngspice_data(tmp_path, ngspice_cases):
+    shutil.copy(ngspice_cases / "rc_func.dat", tmp_path / "func.dat")
     result = run_post("post_func.py", ["--freq", "1000", "--a", "0:2e-3", "--b", "2.1e-3:4.1e-3"], tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -297,16 +297,16 @@ def test_post_thd_missing_column_fails(tmp_path, uneven_time):
     assert result.stdout == ""
 
 
-def test_post_noise_on_ngspice_data(tmp_path):
-    shutil.copy(CASES / "rc_noise.dat", tmp_path / "noise.dat")
+def test_post_noise_on_ngspice_data(tmp_path, ngspice_cases):
+    shutil.copy(ngspice_cases / "rc_noise.dat", tmp_path / "noise.dat")
     result = run_post("post_noise.py", ["--f1", "100", "--f2", "10000"], tmp_path)
     assert result.returncode == 0, result.stderr
     thermal = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
     assert figures(result.stdout)["vn_a_uv"] == pytest.approx(thermal * math.sqrt(9900) * 1e6, rel=1e-4)
 
 
-def test_post_noise_band_beyond_data_fails(tmp_path):
-    shutil.copy(CASES / "rc_noise.dat", tmp_path / "noise.dat")
+def test_post_noise_band_beyond_data_fails(tmp_path, ngspice_cases):
+    shutil.copy(ngspice_cases / "rc_noise.dat", tmp_path / "noise.dat")
     result = run_post("post_noise.py", ["--f1", "1", "--f2", "10000"], tmp_path)
     assert result.returncode != 0
     assert "not spanned" in result.stderr
@@ -332,8 +332,8 @@ def test_post_without_data_folder_fails():
     assert result.stdout == ""
 
 
-def test_post_garbled_data_fails(tmp_path):
-    shutil.copy(CASES / "rc_noise.dat", tmp_path / "noise.dat")
+def test_post_garbled_data_fails(tmp_path, ngspice_cases):
+    shutil.copy(ngspice_cases / "rc_noise.dat", tmp_path / "noise.dat")
     text = (tmp_path / "noise.dat").read_text().replace("4.07137357e-09", "4.07137357e-O9", 1)
     (tmp_path / "noise.dat").write_text(text)
     result = run_post("post_noise.py", ["--f1", "100", "--f2", "10000"], tmp_path)

@@ -2,7 +2,7 @@ rc_func known-answer transient
 * -----------------------------------------------------------------------------
 * rc_func.cir: known-answer transient for the transfer fit
 * -----------------------------------------------------------------------------
-* Made rc_func.dat (ngspice 45, run in a scratch folder). Branch A is
+* The tests run this deck in a scratch folder for rc_func.dat. Branch A is
 * 7.4 kOhm || 1.1 nF until the switch at 2.05 ms, branch B has half its
 * admittance, so gm_a = |1/RA + j w CA| and ratio_ba = 0.5 exactly.
 

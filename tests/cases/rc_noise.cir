@@ -2,7 +2,7 @@ rc_noise known-answer noise sweep
 * -----------------------------------------------------------------------------
 * rc_noise.cir: known-answer .noise sweep of a resistor
 * -----------------------------------------------------------------------------
-* Made rc_noise.dat (ngspice 45, run in a scratch folder). The input noise is
+* The tests run this deck in a scratch folder for rc_noise.dat. The input noise is
 * the thermal noise of 1 kOhm at 27 C, sqrt(4 k T R) = 4.0714 nV/sqrt(Hz).
 
 VIN    in    0     DC 0 AC 1

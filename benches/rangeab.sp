@@ -1,0 +1,68 @@
+bielec rangeab: range A to B under a tone, and short RANGE pulses
+*------------------------------------------------------------------------------
+* rangeab.sp
+* RANGE from A to B, or a pulse of width from A to B and back
+*------------------------------------------------------------------------------
+.param width=0 tc=2.25m
+.include $ROOT/spice/bielec.spice
+.include $ROOT/benches/harness.spice
+
+* EN high; RANGE from a kit inverter, A until tc, then B (width 0) or A again
+Ven en_n 0 0
+Xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+Vrg rg_n 0 pwl(0 {vdd} {tc} {vdd} {tc+1n} 0 {tc+max(width,2n)} 0 {tc+max(width,2n)+1n} {width>0 ? vdd : 0})
+Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+
+* microphone: 100 mV for the change to B, 50 mV for the pulses; tc is a peak
+Cm inp m 5p
+Vm m inn dc 0 sin(0 {width>0 ? 0.05 : 0.1} 1k 0)
+
+Xdut inp inn outp outn ibias en range vdd 0 bielec
+
+* the change time as a node, for the control block
+Vtc tc_s 0 {tc}
+
+.control
+set num_threads=1
+
+* The inputs are held by leakage alone, so the operating point needs gmin
+* stepping with more iterations than the defaults. Where that still fails, the
+* transient operating point runs from power-up until the release window that
+* RDY opens has closed, because a shorter one ends in the cleared state.
+option itl1=1000 itl2=1000
+optran 1 1 1 1u 150m 0
+
+* The release logic switches within ns in a run of over 100 ms. Steps above
+* about 1 us let Newton settle a latch or the timer in the wrong state at those
+* edges, so the step is capped there. The latch nodes hold about 1 fC, below
+* the default charge tolerance, and Gear leaves no ringing on the logic.
+option method=gear chgtol=1e-16 reltol=1e-4
+
+tran 1u 125m 0 1u
+
+* the run starts from the operating point: bias ready, range A, release off
+let vs = v(vdd)
+let rdy = v(xdut.rdy)
+let soft = v(xdut.soft)
+let sela = v(xdut.sela)
+let selb = v(xdut.selb)
+let rdy_v = rdy[0]
+let soft_v = soft[0]
+let sela_v = sela[0]
+let selb_v = selb[0]
+let ready = (rdy_v gt 0.9*vs[0])*(sela_v gt 0.9*vs[0])*(selb_v lt 0.1*vs[0])*(soft_v lt 0.1)
+echo "rdy_v = $&rdy_v"
+echo "soft_v = $&soft_v"
+echo "sela_v = $&sela_v"
+echo "selb_v = $&selb_v"
+
+let iod = i(vload)
+let tcv = v(tc_s)
+let change = tcv[0]
+let tone = 1000
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat iod soft
+print change tone ready > mode_info.txt
+.endc
+.end
