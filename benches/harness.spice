@@ -19,7 +19,8 @@ Vload nl outp 0
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-* first guesses of the input and F levels; a bench whose plain operating point
+* first guesses of the input, F and X levels; a bench whose plain operating point
 * fails sets them from one at a higher gmin and solves again
 .param g_inp=0.4 g_inn=0.4
 .nodeset v(inp)={g_inp} v(inn)={g_inn} v(xdut.fp)={g_inp} v(xdut.fn)={g_inn}
++ v(xdut.xp)={g_inp} v(xdut.xn)={g_inn}

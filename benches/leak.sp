@@ -32,7 +32,7 @@ set num_threads=1
 * transient operating point runs from power-up until the release window that
 * RDY opens has closed, because a shorter one ends in the cleared state.
 option itl1=1000 itl2=1000
-optran 1 1 1 1u 150m 0
+optran 1 1 1 50u 150m 0
 
 * finer gmin steps once gmin is cut
 option gminfactor=2

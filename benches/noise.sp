@@ -27,7 +27,7 @@ set num_threads=1
 * transient operating point runs from power-up until the release window that
 * RDY opens has closed, because a shorter one ends in the cleared state.
 option itl1=1000 itl2=1000
-optran 1 1 1 1u 150m 0
+optran 1 1 1 50u 150m 0
 
 * bias ready, switches as RANGE selects, release off
 * An operating point short of the ready state is solved once more, with the
@@ -66,8 +66,9 @@ echo "selb_v = $&selb"
 * no data file, so no figure, from a false operating point
 if ready > 0.5
   * The load is noiseless, so v(outp,outn) is the load current times 10 kOhm.
+  * the spectrum is the plot before the integrated noise, whatever their numbers
   noise v(outp,outn) Vm dec 40 100 10k
-  setplot noise1
+  setplot previous
   set wr_singlescale
   set wr_vecnames
   wrdata noise.dat inoise_spectrum

@@ -27,7 +27,7 @@ set num_threads=1
 * transient operating point runs from power-up until the release window that
 * RDY opens has closed, because a shorter one ends in the cleared state.
 option itl1=1000 itl2=1000
-optran 1 1 1 1u 150m 0
+optran 1 1 1 50u 150m 0
 let ok = vector(2)
 
 * microphone, then supply ripple, each from its own operating point

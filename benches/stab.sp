@@ -7,8 +7,8 @@ bielec stab: loop gains by balanced Tian probes
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
 
-* first guesses for the inputs and F of both copies
-.nodeset v(inp2)={g_inp} v(inn2)={g_inn} v(fp)={g_inp} v(fn)={g_inn}
+* first guesses for the inputs, F and X of both copies
+.nodeset v(inp2)={g_inp} v(inn2)={g_inn} v(fp)={g_inp} v(fn)={g_inn} v(xp)={g_inp} v(xn)={g_inn}
 
 * EN high and RANGE from kit inverters
 Ven en_n 0 0
@@ -58,7 +58,7 @@ set num_threads=1
 * transient operating point runs from power-up until the release window that
 * RDY opens has closed, because a shorter one ends in the cleared state.
 option itl1=1000 itl2=1000
-optran 1 1 1 1u 150m 0
+optran 1 1 1 50u 150m 0
 let pmv = vector(3)
 let fuv = vector(3)
 let t1kv = vector(3)

@@ -2,10 +2,11 @@
 bielec design review table
 =========================
 
-The plan was reviewed before design, and again later by reading it against the specification. Each
-finding is listed below with its failing case, its severity, the fix in the design and the test or run
-that covers it. Runs are ``signoff run signoff/bielec.toml`` (whole) and the benches it names; every
-figure is from the schematic, since the core is not drawn yet.
+The plan was reviewed before design, again after the first transistor cut, and again after it was
+changed. Each finding is listed below with its failing case, its severity, the fix in the design and
+the test or run that covers it. Runs are ``signoff run signoff/bielec.toml`` (whole) and
+``signoff run signoff/bielec_core.toml``, and the benches they name. Figures are from the amplifier
+with the extracted core unless they say schematic.
 
 1. First review
 ===============
@@ -35,20 +36,21 @@ The table below holds the findings R1 to R9 of the first review.
    * - R3
      - The input common-mode loop in range B could not be held by plain Miller compensation.
      - Blocks the design
-     - Cc in series with Rz from G to F, sized on that loop in range B.
+     - Cc from G to F, sized on that loop in range B. Cc is now driven from F through a follower
+       (review of the built changes, section 5).
      - Bench stab, pm_cmi and pm_dm in both ranges at every corner.
    * - R4
      - Junctions at INP with their body at VSS drew current through the input bias and opened F to INP.
      - Fails the offset row
-     - Range switches in isolated p-wells whose body is their own side's F. The input bias is now a
-       replica-biased nfet channel of 6 to 10 GOhm (see C2), which also bounds what a junction can do.
-     - Project row vfi (ac.vfi_mv within 10 mV at every corner), bench offset; planted fault
-       switch_body_vss (switch bodies on VSS) is caught by vfi.
+     - Range switches in isolated p-wells whose body is their own side's F, drawn so in the core.
+     - Project row vfi (ac.vfi_mv within 10 mV at every corner); LVS of the drawn core, which matches
+       each switch's body to its F.
    * - R5
      - With R1 at 18.5 kOhm the transfer missed its window at fast_hot.
      - Fails a binding row
-     - R1 is res_high_po W=1.41 um, L=82.7 um (19.3 kOhm at tt) from the three corners' ac runs; Ct stays 4.00 pF.
-     - Row transfer_a at every corner, on the schematic. The extracted core is pending.
+     - R1 is res_high_po, W=1.41 um, two straight segments of 40.25 um, re-centred on the extracted
+       corners; Ct stays 4.00 pF.
+     - Row transfer_a at every corner on the extracted core (0.1290 mA/V at tt).
    * - R6
      - Start-up left Ct charged, and the start-up figure could not see it.
      - Weakens the ratio margin; the start-up row could not fail
@@ -62,7 +64,7 @@ The table below holds the findings R1 to R9 of the first review.
    * - R8
      - Mo1 left saturation at fast_hot full scale.
      - Weakens margin
-     - M1 keeps V_GS at 0.37 V at fast_hot (nfet_01v8_lvt, W=100 um, L=2 um at 9 uA).
+     - M1 keeps V_GS above 0.28 V at fast_hot (nfet_01v8_lvt, W=100 um, L=2 um at 9 uA).
      - Bench thd prints vds_min_mv of Mo1 and Mo2 at every corner.
    * - R9
      - nfet_01v8 output devices put the flicker noise above the stretch row.
@@ -73,8 +75,7 @@ The table below holds the findings R1 to R9 of the first review.
 2. Second review
 ================
 
-Two further cases were worked from the plan. Both held when simulated, and each is now a project row
-run at every corner.
+Two further cases were worked from the plan and each became a project row.
 
 .. list-table::
    :header-rows: 1
@@ -89,14 +90,143 @@ run at every corner.
      - EN raised while a full-scale tone is present stores the tone's value on Ct when RDY opens the
        switches, and only the input bias drains it.
      - Fails the offset limit after start-up
-     - Not fixed yet. The controlled input bias of C2 shortened the decay to 25 to 40 ms, and the
-       output 20 ms after power-up is -1.6 to -2.6 uA. A soft release that boosts the input bias
-       after RDY met the row but was withdrawn, because it left the operating point ill-conditioned.
-     - Bench toneon at every corner, project row toneon_offset (open).
+     - The release window of L2 and M1 to M5.
+     - Bench toneon in both ranges at every corner, rows toneon_offset and toneon_closed.
    * - C2
-     - 0.9 pA of leakage into INP alone returns through INP's input bias. With diode-connected
-       leakage pfets that is hundreds of GOhm below 85 C, and the offset reached 8.6 uA.
+     - 0.9 pA of leakage into INP alone returns through INP's input bias, which is leakage alone.
      - Fails the offset limit
-     - The input bias is a long nfet channel per side in a p-well on F, gated by a replica fed
-       33 nA from PB, so R_p is 5.9 to 10.2 GOhm at every corner. The offset is now 0.25 to 0.48 uA.
-     - Bench leak at every corner, project row leak_offset (met).
+     - No fix within the specification's input bias (L1). The port leakage limit is stated per
+       corner instead.
+     - Bench leak, row leak_offset (listed miss) and row leak_port.
+
+3. Review of the first landing
+==============================
+
+The findings L1 to L5 came from reading the first transistor cut and running it whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The input bias was a replica-biased nfet channel, not the specification's diode-connected
+       pfets that carry only leakage.
+     - Departs from the specification
+     - Anti-parallel diode-connected pfet_01v8 (W=5 um, L=1.6 um) per side, n-well on F. R_p is
+       8.0 GOhm at fast_hot. The port limit is stated per corner (4 fA at 27 C, 1.5 pA at 85 C).
+     - Bench leak (rows leak_port, leak_gmin, leak_rp; leak_offset listed); bench noise at every
+       corner; row fhp.
+   * - L2
+     - RANGE from B to A at a tone peak stored half the signal, about -5 uA, and the leakage bias
+       cannot drain it.
+     - Fails the offset limit after a mode change
+     - Release window on SOFT after RDY rises and after every change of SELA or SELB.
+     - Benches toneon, rangeab and rangeba at every corner, each a row within 1 uA at 20 ms.
+   * - L3
+     - The loops rang on entering and leaving the output clip.
+     - A loop that rings at the edge of its swing
+     - Cc driven from F through a follower, and 10 pF on NB (bielec design failures, sections 9 and 10).
+     - Bench overrange in each range at every corner, row overrange_ring (at most 0.2 uA).
+   * - L4
+     - A false operating point gave figures silently.
+     - A row can pass on a circuit that is not running
+     - Every bench that starts from .op prints RDY, SOFT, SELA and SELB and gives no figure unless
+       they are right; the operating point is found with more iterations and a transient fallback
+       that runs past the release window (bielec design failures, section 12).
+     - Every .op bench; the mismatch rows psrr, offset and ratio_mismatch.
+   * - L5
+     - transfer_a and pm_cmi had thin margins before extraction.
+     - Weakens margin
+     - R1 re-centred on the extracted core; pm_cmi raised by the follower.
+     - transfer_a 0.1046 to 0.1642 mA/V and pm_cmi 86 to 99 degrees on the extracted core.
+
+4. Review of the changed plan
+=============================
+
+The findings M1 to M5 came from the review of the plan with the release window and the restored
+leakage bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Range B drained at half the rate of range A.
+     - Fails the offset limit after a mode change
+     - Two equal release channels per side, INP to F and INP to X.
+     - toneon in each range and rangeba at every corner.
+   * - M2
+     - The release timer's state at an operating point rested on picoampere currents.
+     - Fails noise and high-pass corner at fast_hot, unseen
+     - The timer rests at VDD, where its charge current pushes it and the end-of-window pfet holds it,
+       so every timer copy is off, the live comparator reads closed and SOFT is driven to VSS. Every
+       .op bench requires SOFT below 0.1 V.
+     - Every .op bench; noise and fhp at fast_hot; toneon at fast_hot shows SOFT ending (tclose_ms).
+   * - M3
+     - A short RANGE pulse moved the switches but opened no window.
+     - Fails the offset limit after an input error
+     - ctrl latches REQ on any change of SELA or SELB against copies taken at ACK, and clears it only
+       when ACK arrives and the copies have caught up.
+     - rangeab with RANGE pulses of 100 ns and 1 us; the ngspice test of the control netlist in
+       pytest. The logic bench is not written yet.
+   * - M4
+     - ngspice's gmin hid the leakage bias below 85 C.
+     - The stated port limit would be a simulator floor
+     - The leak bench cuts gmin a thousand times below the pfets' conductance and shows the figure
+       moves less than 5% when cut tenfold again.
+     - Bench leak at tt and fast_hot, row leak_gmin. At -40 C no operating point converges with gmin
+       cut, so those rows are pending (bielec design failures, section 13).
+   * - M5
+     - The mode-change benches measured inside the window.
+     - Weakens margin
+     - The channels' conductance follows a falling current through a replica, and the mean output is
+       also taken after the window has closed, with 1 kHz and 100 Hz tones.
+     - Rows toneon_closed, toneon_closed_100hz, rangeab_closed and rangeba_closed at every corner.
+
+5. Review of the built changes
+==============================
+
+The findings N1 and N2 came from reading the release timer as built and running it alone with its
+logic. Bench window runs bielec_bias and bielec_ctrl from their netlists, without the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A change of SELA or SELB in the first few ms of a window was acknowledged at once, because
+       the comparator ``full`` was still high, so the timer did not restart. A reset also ended 11 to
+       23 mV short of the on level.
+     - A change during an open window does not restart it
+     - ``full`` is held low while REQ is low, and the acknowledge needs 90% of the on-level current
+       (bielec design failures, section 18).
+     - Bench window with RANGE changes 1 ms and 3 ms into the first window, rows window_restart (at
+       most 10 mV) and window_length (at least 50 ms from the last change) at every corner.
+   * - N2
+     - The window's length had a sigma of about 10% under mismatch, so fast_hot could fall below
+       50 ms.
+     - The 50 ms release can be missed on silicon
+     - Larger charge mirrors and timer pfets, and a longer nominal window (bielec design failures, section 19).
+     - Row window_mismatch, mean less 3 sigma of 30 seeds at fast_hot (61.9 ms, schematic).
+   * - N3
+     - The architecture still shows Cc with a series Rz and an 80 uA supply budget.
+     - The document and the design differ
+     - The design keeps the follower-driven Cc of L3, and its supply current is about 112 uA at tt,
+       within the specification's 180 uA. The datasheet states both departures.
+     - Rows pm_dm, pm_cmi, pm_cmo, overrange_ring and idd.
+

@@ -165,3 +165,56 @@ R1 drawn as two straight segments carries one more head resistance (about 1.1%),
 extracted array the transfer fell by about 2.5%. transfer_a at slow_cold came to 0.10189 mA/V against
 0.10125 (extracted core, R1 82.7 um). R1 was re-centred to 80.5 um, which gives 0.12899 at tt,
 0.10456 at slow_cold and 0.16421 at fast_hot.
+
+18. A change early in a release window lost
+===========================================
+
+A RANGE change 3 ms into the window that RDY opened set no new request at tt. The timer was still
+within about 30 mV of its on level, so the comparator output ``full`` was still high and ACK followed
+REQ at once. REQ was cleared within a gate delay, the timer was not reset and the window ran on from
+the first change. A change shortly after a reset ended the same way, because the acknowledge came
+at 70% of the on-level current and left the timer 11 to 23 mV short of its level. ``full`` is now
+held low while REQ is low and must rise again from the reset timer, and the acknowledge threshold is
+90% of the on-level current. Bench window restarts the timer 1 ms and 3 ms into the first window
+and checks that the timer is within 10 mV of its level at the acknowledge (0.002 to 2.0 mV
+schematic, every corner).
+
+19. Release window spread under mismatch
+========================================
+
+The charge mirrors of the timer were first 8 to 17 um2, estimated from their areas to give the
+window a sigma of about 10% under mismatch. With them enlarged to 40 um2 or more, thirty mismatch seeds at fast_hot still gave a
+window of 62.6 ms with a sigma of 6.0 ms, so the mean less 3 sigma was 44.7 ms, short of 50 ms
+(schematic, bench window). The charge current now varied by 3.6%, and the W=0.42 um level diode and
+live comparator copy added the rest, because their offset moves the start and end of a ramp of only
+about 0.4 V. The four timer pfets are now W=1.26 um L=20 um, and the charge current was trimmed so
+that the nominal window is 71 ms at fast_hot, 88 ms at tt and 105 ms at slow_cold. The mean less 3
+sigma is now 61.9 ms (row window_mismatch).
+
+20. Operating points that ran into the time limit
+=================================================
+
+The stability bench in range B at tt ran for more than 15 minutes without ending. Its operating
+points fell back to the transient operating point, which ran 150 ms from power-up in steps of at
+most 1 us. The fallback now steps at up to 50 us, and the benches give first guesses for X beside
+those for INP and F, which the range B operating point at tt needed to converge without the
+fallback in bench ac. Solving first from a guess at gmin 1e-11 was tried as well, and made that
+operating point fall back, so a guess is still made only when the plain operating point is not
+ready. Every figure is still printed only from a ready operating point.
+
+21. Noise spectrum not found after a second guess
+=================================================
+
+The noise bench read its spectrum from the plot ``noise1``. An extra operating point and reset for a
+second guess move the plot numbers, so the noise row had no value at any corner in a run that
+solved from a guess first. The bench now takes the plot before the integrated noise, whatever its
+number.
+
+22. Transfer at the crossings of passives and transistors
+=========================================================
+
+The range A transfer is C_m over Ct R1, so it follows the passives' corner as well as the
+transistors'. With resistors and capacitors high and ff at 85 C, it is 0.0974 mA/V, and with them
+low and ss at -40 C it is 0.1764 mA/V (extracted core, crossing corners outside sign-off). Those
+two figures differ by a factor of 1.81, where the specification's window spans 1.67, so no R1
+brings both inside. It stays an open item with its figures.

@@ -29,7 +29,7 @@ def transfer(runs, out):
     ax.set_ylim(1e-3, 0.5)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
-    ax.set_title("Transfer, schematic, signoff run bench ac", fontsize=9)
+    ax.set_title("Transfer, extracted core, signoff run bench ac", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "transfer.png", dpi=100)
 
@@ -43,7 +43,7 @@ def noise(runs, out):
     ax.set_ylabel("input noise (nV/rtHz)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    ax.set_title("Input noise, range A, schematic, signoff run bench noise", fontsize=9)
+    ax.set_title("Input noise, range A, extracted core, signoff run bench noise", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "noise.png", dpi=100)
 
@@ -58,7 +58,7 @@ def function(runs, out):
     bottom.set_xlabel("time (ms)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    top.set_title("Power-up, EN at 0.2 ms, RANGE to B at 4.5 ms; schematic, tt, bench func", fontsize=9)
+    top.set_title("Power-up, EN at 0.2 ms, RANGE to B at 4.5 ms; extracted core, tt, bench func", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "func.png", dpi=100)
 

@@ -147,41 +147,49 @@ XMtrs9    trs9      PB        trs8      VDD  sky130_fd_pr__pfet_01v8       W=0.4
 XMtrs10   trickle   PB        trs9      VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=8     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 XMtrd     trickle   trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
 
-* The trickle is divided by 19 twice in weak inversion. Wide units keep the
-* ratio free of narrow-channel effects, so the ramp keeps its length at every
-* corner.
-XMdiv1    divide    trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=2.2   L=8     ad=0.638    as=0.638    pd=4.98    ps=4.98
-XMdivp    divide    divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
-XMdivq    fine      divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+* The trickle is divided by 19 and then by 33 in weak inversion. Wide units
+* keep the ratio free of narrow-channel effects, so the ramp keeps its length
+* at every corner. The mirrors below the trickle set the window's length, so
+* each is drawn at 40 um2 or more to hold its mismatch near 2%.
+XMdiv1    divide    trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=4.4   L=16    ad=1.276    as=1.276    pd=9.38    ps=9.38
+XMdivp    divide    divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=4     L=16    ad=1.16     as=1.16     pd=8.58    ps=8.58
+XMdivq    fine      divide    VDD       VDD  sky130_fd_pr__pfet_01v8       W=4     L=16    ad=1.16     as=1.16     pd=8.58    ps=8.58
 XMfine    fine      fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
 
-* timer charge, about 160 pA
-XMdis     charge    fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=2     L=8     ad=0.58     as=0.58     pd=4.58    ps=4.58
-XMchgp    charge    charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
-XMchg     timer     charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=1     L=8     ad=0.29     as=0.29     pd=2.58    ps=2.58
+* timer charge, 78 to 125 pA over the corners
+XMdis     charge    fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=2.56  L=16    ad=0.7424   as=0.7424   pd=5.7     ps=5.7
+XMchgp    charge    charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=4     L=16    ad=1.16     as=1.16     pd=8.58    ps=8.58
+XMchg     timer     charge    VDD       VDD  sky130_fd_pr__pfet_01v8       W=4     L=16    ad=1.16     as=1.16     pd=8.58    ps=8.58
 
-* timer capacitor, on VDD like the timer device's source
+* timer capacitor, on VDD like the timer device's source, 25 to 31 pF
 XCtimer   timer     VDD       sky130_fd_pr__cap_mim_m3_1  W=120  L=120
 
 * on level: a copy of the timer device as a diode at the trickle current
-XMlev     level     level     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+XMlev     level     level     VDD       VDD  sky130_fd_pr__pfet_01v8       W=1.26  L=20    ad=0.3654   as=0.3654   pd=3.1     ps=3.1
 XMlevs    level     trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=42    L=8     ad=12.18    as=12.18    pd=84.58   ps=84.58
 
-* reset switch; the lvt pfet still conducts at the on level at slow_cold
+* reset switch for an on level from 0.37 V (slow_cold) to 0.92 V (fast_hot)
 XMsetn    timer     REQ       level     VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 XMsetp    timer     request_b level     VDD  sky130_fd_pr__pfet_01v8_lvt   W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 
 * timer device into the replica, and two equal copies for the comparators
-* A single long unit has no inner node to float when it is off.
-XMtim     replica   timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
-XMlive    live      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
-XMfull    full      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=0.42  L=16    ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+* A single long unit has no inner node to float when it is off. The level
+* diode and the live copy set where the ramp starts and ends, so all four are
+* drawn at 25 um2 to hold their offset, and the window, within a few percent.
+XMtim     replica   timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=1.26  L=20    ad=0.3654   as=0.3654   pd=3.1     ps=3.1
+XMlive    live      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=1.26  L=20    ad=0.3654   as=0.3654   pd=3.1     ps=3.1
+XMfull    full      timer     VDD       VDD  sky130_fd_pr__pfet_01v8       W=1.26  L=20    ad=0.3654   as=0.3654   pd=3.1     ps=3.1
 
-* comparator references: end at about 1% of the on level, ACK at 70%
+* comparator references: end at about 1% of the on level, ACK at 90%
 XMend     live      fine      VSS       VSS  sky130_fd_pr__nfet_01v8       W=8.4   L=8     ad=2.436    as=2.436    pd=17.38   ps=17.38
-XMthr     full      trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=29.4  L=8     ad=8.526    as=8.526    pd=59.38   ps=59.38
+XMthr     full      trickle   VSS       VSS  sky130_fd_pr__nfet_01v8       W=37.8  L=8     ad=10.962   as=10.962   pd=76.18   ps=76.18
 XMliveoff live      disable   VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 XMfulloff full      disable   VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
+
+* Early in a window the timer is still near the on level, so full would
+* acknowledge a new request before the timer had been reset. Full is held low
+* between requests and must rise again from the reset timer.
+XMfullrst full      request_b VSS       VSS  sky130_fd_pr__nfet_01v8       W=0.42  L=1     ad=0.1218   as=0.1218   pd=1.42    ps=1.42
 
 * The comparator outputs are slowed to tens of us, so neither can flip in one
 * simulator step and carry the logic into a false acknowledge or close with it.

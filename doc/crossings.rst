@@ -1,0 +1,437 @@
+=======================
+bielec crossing corners
+=======================
+
+1. Description
+==============
+
+bielec is signed off at three corners: tt, slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges of
+supply (1.62 to 1.98 V) and temperature (-40 to 85 C) also allow corners in which supply or the
+passives move against the transistors. The benches ac, offset, stab and startup were run once at four
+such crossings. Two of them miss the range A transfer row (section 8).
+
+2. Corners
+==========
+
+The four crossings are listed below. Each is a corner of the configuration bielec_crossings, which
+includes the sign-off configuration and adds these corners only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 16 30
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold_hv
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - fast_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - fast_hot_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - slow_cold_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+
+3. Runs
+=======
+
+Each bench was run once at each corner, 16 runs in all, by the command below with BENCH and CORNER
+filled in::
+
+    signoff sim crossings/bielec_crossings.toml BENCH --corner CORNER --samples 0 -j 2 --out /tmp/cross/BENCH_CORNER
+
+Each run has a folder named BENCH_CORNER (for example ac_fast_hot_lv), and each table below names its
+runs that way. Every run ended with the line "Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1,
+bielec_bias, bielec_inbias, bielec_stage2, bielec_out and 1 more", and ``signoff sim`` judged each row
+"on the schematic". The core in these runs is its netlist extracted by Magic from the drawn layout,
+the control logic is its synthesised netlist, and the other blocks are their schematics. Every figure
+below is therefore schematic with the extracted core. The 16 runs used one and the same set of
+netlists, with the bias block of revision 5a07289. The release timer in that block was changed
+afterwards (larger timer devices and mirrors, a held acknowledge comparator). That change does not
+touch PB, NB or VREF, and sections 4 to 7 were not rerun on it. Bench toneon in section 9 ran on the
+changed block.
+
+With ``--samples 0`` no mismatch sample is drawn, so offset gives the nominal offset only and the
+specification's offset row (3 sigma of 30 seeds) is not judged. The benches noise, psrr, idd, thd,
+func, leak, overrange, rangeab, rangeba and window were not run at the crossings. The mode change
+under sound (bench toneon) at the crossings is run separately (section 9).
+
+4. Transfer and high-pass corner
+================================
+
+The bench ac gave the figures below (schematic with the extracted core, runs ac_slow_cold_hv,
+ac_fast_hot_lv, ac_fast_hot_rc_high and ac_slow_cold_rc_low). Each cell holds the figure and, where a
+row judges it, the verdict of ``signoff sim`` at that corner. The limits of transfer_a, ratio and fhp
+are the specification's, and vfi is a project row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 13 13 13 13 8
+
+   * - Figure (row)
+     - Limit
+     - slow_cold_hv
+     - fast_hot_lv
+     - fast_hot_rc_high
+     - slow_cold_rc_low
+     - Unit
+   * - gm_a, range A transfer at 1 kHz (transfer_a)
+     - 0.10125 to 0.16875
+     - 0.1047, met
+     - 0.1641, met
+     - 0.09735, missed
+     - 0.1764, missed
+     - mA/V
+   * - gm_b, range B transfer at 1 kHz
+     - no row
+     - 0.05272
+     - 0.08273
+     - 0.04897
+     - 0.08903
+     - mA/V
+   * - ratio_ba, range B over range A (ratio)
+     - 0.49 to 0.51
+     - 0.5036, met
+     - 0.5041, met
+     - 0.5030, met
+     - 0.5048, met
+     -
+   * - fhp_a, high-pass corner, range A (fhp)
+     - at most 100
+     - 0.278, met
+     - 5.89, met
+     - 4.65, met
+     - 0.353, met
+     - Hz
+   * - fhp_b, high-pass corner, range B
+     - no row
+     - 0.0876
+     - 2.44
+     - 1.92
+     - 0.111
+     - Hz
+   * - vfi, largest F to INP difference (vfi)
+     - within 10
+     - 0.00078, met
+     - 0.000023, met
+     - 0.000052, met
+     - 0.00079, met
+     - mV
+
+5. Offset
+=========
+
+The bench offset gave the nominal figures below (schematic with the extracted core, runs
+offset_slow_cold_hv, offset_fast_hot_lv, offset_fast_hot_rc_high and offset_slow_cold_rc_low). No row
+judges them in these runs, because the offset row needs 30 mismatch samples and vfi is judged from
+bench ac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 13 13 13 9 8
+
+   * - Figure
+     - slow_cold_hv
+     - fast_hot_lv
+     - fast_hot_rc_high
+     - slow_cold_rc_low
+     - Verdict
+     - Unit
+   * - ios_ua, output offset current
+     - -5.9e-6
+     - -1.1e-6
+     - 1.0e-6
+     - 3.9e-6
+     - not judged
+     - uA
+   * - vfi_mv, largest F to INP difference
+     - 0.00060
+     - 0.000015
+     - 0.000017
+     - 0.00045
+     - not judged
+     - mV
+
+6. Stability
+============
+
+The bench stab gave the figures below as range A / range B (schematic with the extracted core, runs
+stab_slow_cold_hv, stab_fast_hot_lv, stab_fast_hot_rc_high and stab_slow_cold_rc_low). The verdict is
+that of ``signoff sim`` over both ranges. The phase margin limits are the specification's,
+stab_closed_loop is a project row, and no row judges the gain margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 14 14 8
+
+   * - Figure (row)
+     - Limit
+     - slow_cold_hv
+     - fast_hot_lv
+     - fast_hot_rc_high
+     - slow_cold_rc_low
+     - Unit
+   * - pm_dm, differential loop (pm_dm)
+     - at least 45
+     - 90.56 / 86.53, met
+     - 89.91 / 87.13, met
+     - 90.03 / 86.89, met
+     - none / 86.39, not measured
+     - deg
+   * - pm_cmi, input CM loop (pm_cmi)
+     - at least 45
+     - 99.16 / 96.31, met
+     - 90.15 / 86.50, met
+     - 94.69 / 92.66, met
+     - none / 89.00, not measured
+     - deg
+   * - pm_cmo, output CM loop (pm_cmo)
+     - at least 45
+     - 70.54 / 70.77, met
+     - 75.45 / 75.44, met
+     - 73.09 / 73.08, met
+     - none / 74.72, not measured
+     - deg
+   * - gmarg_dm, differential gain margin
+     - no row
+     - 27.70 / 26.92
+     - 30.98 / 29.28
+     - 29.82 / 28.56
+     - none / 27.91
+     - dB
+   * - gmarg_cmi, input CM gain margin
+     - no row
+     - 11.14 / 11.05
+     - 13.07 / 12.81
+     - 13.20 / 13.00
+     - none / 11.10
+     - dB
+   * - gmarg_cmo, output CM gain margin
+     - no row
+     - 23.78 / 23.93
+     - 25.47 / 25.46
+     - 24.50 / 24.49
+     - none / 26.76
+     - dB
+   * - cl_err, closed loop against the top netlist (stab_closed_loop)
+     - within 0.5
+     - 1.6e-3 / 1.4e-6, met
+     - -1.0e-7 / -1.6e-7, met
+     - 0.0157 / -0.0182, met
+     - none / 1.3e-6, not measured
+     - %
+
+In range A at slow_cold_rc_low the run printed no figures, and ``signoff sim`` reported each row of
+the bench as not measured ("1 of 2 runs gave no value"). Its log shows that each operating point of
+that range at the default gmin failed dynamic gmin, true gmin and source stepping and was reached by
+the transient operating point. The first solution of each was short of the ready state, so each was
+solved again from 0.4 V, and the deck ended with "note: an operating point is not ready or a loop has
+no unity gain; no figures". All three loops had a unity-gain frequency (0.75, 5.0 and 4.4 MHz), so the
+figures were withheld because an operating point was not ready. At the same corner ac, offset and
+startup reached the ready state in range A on their first solution. In range A at slow_cold_hv three
+operating points of the stab run were also solved a second time from 0.4 V, and all of them were
+ready, so those figures stand.
+
+The stab run at slow_cold_rc_low was repeated once (run stab_slow_cold_rc_low_rerun). By then the bias
+block had a later revision. In it the divider and charge devices of the start-up timer are wider and
+16 um long in place of 8 um, the threshold device is 37.8 um wide in place of 29.4 um, and a reset
+device is added on the node ``full``. The repeated run reached each operating point on its first
+solution. Its figures follow as range A / range B (schematic with the extracted core, later bias
+block).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 30 14
+
+   * - Figure (row)
+     - Limit
+     - slow_cold_rc_low
+     - Unit
+   * - pm_dm (pm_dm)
+     - at least 45
+     - 90.22 / 86.39, met
+     - deg
+   * - pm_cmi (pm_cmi)
+     - at least 45
+     - 93.97 / 89.00, met
+     - deg
+   * - pm_cmo (pm_cmo)
+     - at least 45
+     - 74.73 / 74.72, met
+     - deg
+   * - gmarg_dm
+     - no row
+     - 28.65 / 27.91
+     - dB
+   * - gmarg_cmi
+     - no row
+     - 11.07 / 11.10
+     - dB
+   * - gmarg_cmo
+     - no row
+     - 26.77 / 26.76
+     - dB
+   * - cl_err (stab_closed_loop)
+     - within 0.5
+     - -2.2e-7 / 1.9e-10, met
+     - %
+
+Apart from cl_err, the range B figures of the two runs agree to the printed digits.
+
+7. Start-up
+===========
+
+The bench startup gave the settling times below as range A / range B (schematic with the extracted
+core, runs startup_slow_cold_hv, startup_fast_hot_lv, startup_fast_hot_rc_high and
+startup_slow_cold_rc_low). The time runs from VDD at 90% of its final value until the output and input
+common modes and both F to IN differences stay within 5 mV of their operating-point values. A time of
+0 means they were already within that band. The limit is the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 14 14 8
+
+   * - Figure (row)
+     - Limit
+     - slow_cold_hv
+     - fast_hot_lv
+     - fast_hot_rc_high
+     - slow_cold_rc_low
+     - Unit
+   * - settle_ms (startup)
+     - at most 5
+     - 0.126 / 0.00085, met
+     - 0.00186 / 0.00210, met
+     - 0 / 0.00100, met
+     - 0.00099 / 0.00076, met
+     - ms
+
+8. Rows missed
+==============
+
+The table below lists the rows missed at the crossings (schematic with the extracted core). The limit
+is the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 26 24
+
+   * - Row
+     - Corner
+     - Figure
+     - Limit
+     - Run
+   * - transfer_a
+     - fast_hot_rc_high
+     - 0.09735 mA/V
+     - 0.10125 to 0.16875 mA/V
+     - ac_fast_hot_rc_high
+   * - transfer_a
+     - slow_cold_rc_low
+     - 0.1764 mA/V
+     - 0.10125 to 0.16875 mA/V
+     - ac_slow_cold_rc_low
+
+The two figures are 27.9% below and 30.6% above the nominal 0.135 mA/V. Both runs reached the ready
+state in both ranges on their first solution and the range ratio holds (0.5030 and 0.5048), so the
+amplifier works and its transfer follows Ct R1. Supply moves the transfer little, since slow_cold_hv
+and fast_hot_lv lie within 1.1% of the slow_cold (0.1036 mA/V) and fast_hot (0.1636 mA/V) figures in
+the datasheet (section 4, Electrical characteristics). With the passives at one corner, going from ss
+at -40 C to ff at 85 C lowers the transfer by 6 to 7%. At the signed-off corners that drift works
+against the passive corner, and at these two crossings it adds to it. The two figures differ by a
+factor of 1.81, where the window allows 1.67, and a change of R1 scales both alike. No value of R1
+brings both inside.
+
+In range A at slow_cold_rc_low the stability rows were not measured on the bias block of revision
+5a07289 (section 6). No circuit was changed for these runs.
+
+9. Mode change at the crossings
+===============================
+
+Bench toneon was run at the four crossings with the release timer as signed off, by the command
+below, in folders named xt_CORNER::
+
+    signoff sim crossings/bielec_crossings.toml toneon --corner CORNER --samples 0 -j 2 --out xt_CORNER
+
+Each corner runs EN raised under a full-scale 1 kHz tone in range A (rng 0) and in range B (rng 1),
+and under a full-scale 100 Hz tone in range A (tone 100). The table below gives the mean load current
+20 ms after EN (ios_ua), the mean over one period 1 ms after the window has closed (closed_ua), and
+the times at which SOFT rose and was driven off. Every figure is schematic with the extracted core,
+and every row (toneon_offset, toneon_closed, toneon_closed_100hz, within 1 uA) was met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 14 14
+
+   * - Corner
+     - Case
+     - ios_ua (uA)
+     - closed_ua (uA)
+     - topen_ms
+     - tclose_ms
+   * - slow_cold_hv
+     - rng 0 / rng 1
+     - -0.0025 / -0.0030
+     - -0.0001 / -0.0005
+     - 0.340
+     - 96.3
+   * - slow_cold_hv
+     - tone 100
+     -
+     - -0.0402
+     - 0.340
+     - 96.3
+   * - fast_hot_lv
+     - rng 0 / rng 1
+     - -0.0129 / -0.0276
+     - -0.0089 / -0.0093
+     - 0.308
+     - 75.5
+   * - fast_hot_lv
+     - tone 100
+     -
+     - -0.0622
+     - 0.308
+     - 75.5
+   * - fast_hot_rc_high
+     - rng 0 / rng 1
+     - -0.0166 / -0.0265
+     - -0.0037 / 0.0039
+     - 0.360
+     - 88.7 / 89.1
+   * - fast_hot_rc_high
+     - tone 100
+     -
+     - 0.0323
+     - 0.360
+     - 88.9
+   * - slow_cold_rc_low
+     - rng 0 / rng 1
+     - -0.0021 / -0.0031
+     - 0.0076 / 0.0072
+     - 0.297
+     - 84.9
+   * - slow_cold_rc_low
+     - tone 100
+     -
+     - -0.0884
+     - 0.297
+     - 84.9
+
+The release window closes between 75 and 97 ms after power-up at the crossings, inside the 130 ms
+that the bench simulates.

@@ -1,6 +1,6 @@
 # bielec
 
-bielec is a balanced charge-to-current microphone preamplifier, built as SKY130 hard IP for an
+bielec is a balanced charge-to-current microphone preamplifier, built as SKY130 analog hard IP for an
 always-listening keyword-spotting accelerator. It converts the microphone voltage to a differential
 output current at 0.135 mA/V, with 15 uV rms of input noise from 100 Hz to 10 kHz, and has two input
 ranges (50 mV and 100 mV peak). The microphone's short-circuit current is sensed directly at two
@@ -9,81 +9,127 @@ whole amplifier is biased by common-mode loops only, with no coupling capacitors
 
 ## 1. Block diagram
 
+One side is drawn below. The N side mirrors it, and R1 joins FP and FN.
+
 ```
-                VDD ─────────────┬──────────────────┬────────────────────┐
-                                 │                  │                    │
-                            [stage2]          I_F on PB        I_C: 8 uA on PB + trim on VCMFB ◄── [cmfb] ◄── VREF
-                                 │                  │                    │                  senses OUTP, OUTN
-  mic ── INP ──┬── M1P ── D1P ──►│ mirror ── GP ──► Mo1P ── FP          Mo2P ── OUTP ──► load
-  5 pF + v_m   │   (core)                     (Mo1P and Mo2P identical, gate GP, source VSS)
-               ├── Ct_A, and Ct_B through the range switches ── FP ── R1 ── FN   (core)
-               └── nfet channel, replica-biased from PB ──────── FP               (inbias)
-  IBIAS, EN ──► [bias] ──► PB, NB, VREF, RDY          EN, RANGE, RDY ──► [ctrl] ──► SELA, SELB
+               VDD ─────────────┬──────────────────┬──────────────────────┐
+                                │                  │                      │
+                           [stage2]          I_F on PB        I_C: 8 uA on PB + 2 uA trim ◄── [cmfb] ◄── VREF
+                                │                  │                      │             senses OUTP, OUTN
+ mic ── INP ──┬── M1P ── D1P ──►│ mirror ── GP ──┬─► Mo1P ── FP          Mo2P ── OUTP ──► load
+ 5 pF + v_m   │   (core)                         │  (Mo1P and Mo2P identical, gate GP, source VSS)
+              │                                  └── Cc ◄── follower ◄── FP          (out)
+              ├── Ct_A, and Ct_B (plate XP) through the range switches ── FP ── R1 ── FN   (core)
+              ├── anti-parallel diode-connected pfets, leakage only ───── FP          (inbias)
+              └── release channels to FP and to XP, gate SOFT ─────────── FP, XP      (inbias)
+ IBIAS, EN, REQ ──► [bias] ──► PB, NB, VREF, RDY, ACK, SOFT
+ EN, RANGE, RDY, ACK ──► [ctrl] ──► SELA, SELB, REQ
 ```
 
-The N side mirrors the P side. Each block is one file in spice/, and spice/bielec.spice wires them
-with the port order INP INN OUTP OUTN IBIAS EN RANGE VDD VSS. The control logic is
-rtl/bielec_ctrl.sv, synthesised by Yosys to sky130_fd_sc_hd cells and written as SPICE into build/.
+Each block is one file in spice/, and spice/bielec.spice wires them with the port order
+INP INN OUTP OUTN IBIAS EN RANGE VDD VSS. The control logic is rtl/bielec_ctrl.sv, synthesised by
+Yosys to sky130_fd_sc_hd cells and written as SPICE into build/. The core (input pair, Ct_A and Ct_B
+in 1 pF MIM units, R1 and the range switches) is drawn by layout/bielec_core.py with klayout.db.
 
-R1 is res_high_po W=1.41 um, L=82.7 um, 19.3 kOhm at tt, where the specification gives 18.5 kOhm. It
-was centred from the three corners' ac runs so that the transfer window of plus and minus 25% holds at
-every corner with Ct at 4.00 pF.
+The input is biased by the specification's anti-parallel diode-connected pfets (W=5 um, L=1.6 um,
+n-well on F), which carry only leakage. Beside them, each side has two equal release channels (nfet,
+W=0.42 um, L=16 um, isolated p-well on F) from the input to F and to X, the bottom plate of Ct_B. They
+conduct only during the release window, which the control logic requests on RDY rising and on every
+change of the range switches. The timer in bielec_bias then lowers the channels' conductance over 70 to
+105 ms (bench window) and drives SOFT to VSS, so charge stored on Ct by a mode change under sound is
+drained without storing the tone again.
 
-The input bias departs from the specification's anti-parallel diode-connected pfets. Their resistance
-is leakage alone, hundreds of GOhm below 85 C, so the 1 pA of outside leakage that the port table
-allows into one input moved the output by up to 8.6 uA. Each side now holds IN to F through a long
-nfet channel in an isolated p-well on F, gated by a replica that PB feeds with about 33 nA, so R_p
-stays between 5.9 and 10.2 GOhm at every corner. The input is still biased by the common-mode loop
-through F alone.
+The design departs from the architecture (bielec architecture, sections 4 and 5) in two places. Cc is
+driven from F through a pfet_01v8_lvt source follower (W=100 um, L=0.5 um) in place of Cc with a series
+Rz, because the plain Cc fed G forward into F and the loop rang at each clip edge. The supply current
+is 111.7 uA at tt, above the architecture's budget of 80 uA and within the specification's 180 uA.
 
-I_C is split into 8 uA on the fixed line PB and a 2 uA trim that the
-output common-mode loop steers, so that loop's second pole stays far above its unity gain.
+R1 is res_high_po W=1.41 um in two straight segments of 40.25 um (80.5 um), about 19.6 kOhm at tt,
+where the specification gives 18.5 kOhm. Its length was re-centred on the extracted core so that the
+transfer window holds at every corner with Ct at 4.00 pF. I_C is split into 8 uA on the fixed line PB
+and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
 
-All figures below come from `signoff run signoff/bielec.toml` and are simulated on the schematic,
-because the core is not drawn yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
-high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
-
-The table lists each row of the specification that a transistor bench judges, with the project's
-own rows below it. Values are given as tt / slow_cold / fast_hot unless a single corner is named.
+The figures below come from `signoff run signoff/bielec.toml`. Every bench except window simulates
+the amplifier with the core extracted from its layout and the other blocks from their SPICE netlists.
+Bench window runs bielec_bias and bielec_ctrl alone from their netlists (schematic), without the
+amplifier. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot
+(ff, 1.98 V, 85 C, low R and C). Values are given as tt / slow_cold / fast_hot, and a row with several
+cases (range, tone, pulse width or change time) gives the worst of them at each corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1284 / 0.1036 / 0.1636 mA/V | ac |
-| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 6.65 / 7.20 / 6.24 uV rms | noise |
-| noise_stretch, at tt (stretch) | at most 8 uV rms | 6.65 uV rms | noise |
-| psrr, worst of 30 seeds at tt | at least 46 dB | 81.3 dB | psrr |
-| ratio, range B over range A | 0.49 to 0.51 | 0.5029 / 0.5039 / 0.5039 | ac |
-| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5028 to 0.5030 | ac |
-| offset, 3 sigma of 30 seeds at tt | within 1 uA | -0.20 to +0.24 uA | offset |
-| pm_dm, worst of both ranges | at least 45 deg | 87.6 / 96.5 / 84.1 deg | stab |
-| pm_cmi, worst of both ranges | at least 45 deg | 89.0 / 51.5 / 73.2 deg | stab |
-| pm_cmo, worst of both ranges | at least 45 deg | 72.8 / 74.7 / 72.9 deg | stab |
-| idd, at tt | at most 180 uA | 75.8 uA | idd |
-| fhp, range A high-pass corner | at most 100 Hz | 4.4 / 6.6 / 7.4 Hz | ac |
-| startup, worst of both ranges | at most 5 ms | 0.002 / 0.109 / 0.001 ms | startup |
+| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1046 / 0.1642 mA/V | ac |
+| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 5.906 / 6.432 / 5.722 uV rms | noise |
+| noise_stretch, at tt (stretch) | at most 8 uV rms | 5.906 uV rms | noise |
+| psrr, worst of 30 seeds at tt | at least 46 dB | 83.11 dB | psrr |
+| ratio, range B over range A | 0.49 to 0.51 | 0.5037 / 0.5036 / 0.5042 | ac |
+| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 | ac |
+| offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.322 to +0.365 uA | offset |
+| pm_dm, worse range | at least 45 deg | 86.46 / 86.20 / 87.17 deg | stab |
+| pm_cmi, worse range | at least 45 deg | 90.56 / 96.12 / 86.48 deg | stab |
+| pm_cmo, worse range | at least 45 deg | 72.78 / 74.73 / 73.07 deg | stab |
+| idd, at tt | at most 180 uA | 111.7 uA | idd |
+| fhp, range A high-pass corner | at most 100 Hz | 0.326 / 0.278 / 5.89 Hz | ac |
+| startup, worse range | at most 5 ms | 0.1185 / 0.000915 / 0.000962 ms | startup |
 | func_typ, range A transfer in a transient at tt | 0.1215 to 0.1485 mA/V | 0.1282 mA/V | func |
-| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5034 / 0.5039 / 0.5035 | func |
-| thd_stretch, full scale, worst of both ranges (stretch) | at most 1% | 0.052 / 0.069 / 0.043 % | thd |
-| vfi, largest F to INP difference | within 10 mV | 0.082 / 0.00001 / 0.002 mV | ac |
-| stab_closed_loop, stab against the top netlist | within 0.5% | at most 0.07% | stab |
-| leak_offset, 0.9 pA into INP alone | within 1 uA | 0.48 / 0.25 / 0.35 uA | leak |
-| toneon_offset, EN under a full-scale tone, 20 ms | within 1 uA | -2.56 / -1.57 / -2.54 uA (missed) | toneon |
+| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5068 / 0.5072 / 0.5078 | func |
+| thd_stretch, full scale, worse range (stretch) | at most 1% | 0.00968 / 0.00996 / 0.0195 % | thd |
+| vfi, largest F to INP difference | within 10 mV | 0.000146 / 0.000786 / 0.0000398 mV | ac |
+| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0255 / -0.00619 / -0.0168 uA | toneon |
+| toneon_closed, after the window has closed | within 1 uA | -0.00227 / -0.00424 / 0.00973 uA | toneon |
+| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | 0.0230 / -0.0418 / 0.0547 uA | toneon |
+| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0231 / -0.00594 / -0.00696 uA | rangeab |
+| rangeab_closed | within 1 uA | 0.00534 / 0.00339 / -0.00907 uA | rangeab |
+| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0160 / -0.00439 / -0.00451 uA | rangeba |
+| rangeba_closed | within 1 uA | 0.00534 / 0.00333 / 0.00205 uA | rangeba |
+| overrange_ring, worse range | at most 0.2 uA | 0.0591 / 0.0827 / 0.0282 uA | overrange |
+| leak_port, stated port leakage into INP alone | within 1 uA | 0.634 / not measured / 0.688 uA | leak |
+| leak_gmin, change with gmin cut tenfold | at most 5% | 0.828 / not measured / 0.0547 % | leak |
+| leak_rp, R_p of the INP side | at least 6 GOhm | 3104 / not measured / 7.96 GOhm | leak |
+| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.30 (missed) / not measured / 0.419 uA | leak |
+| window_length, from the last change | at least 50 ms | 85.10 / 102.8 / 69.84 ms | window |
+| window_restart, timer at the acknowledge | at most 10 mV | 2.009 / 1.146 / 1.443 mV | window |
+| window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 61.91 ms | window |
+| stab_closed_loop, both ranges | within 0.5% | -8.2e-7 / 8.0e-7 / 0.0231 % | stab |
 
-The model, the logic bench, the control logic's flow and the core's layout are not built yet, so the
-rows model_agreement, rtl_* and flow_* are not measured and stand on the pending list.
+The run ended with SIGNOFF OPEN. Every row that failed is on the pending list (signoff/pending). The
+leakage rows at slow_cold give no figure, because ngspice finds no operating point at -40 C with gmin
+below the leakage pfets' conductance. The 0.9 pA case is a listed miss at tt, because the
+specification's leakage pfets pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage limit
+is therefore stated per corner, 4 fA at 27 C and 1.5 pA at 85 C. The model, the logic bench and the
+control logic's OpenROAD flow are not built yet, so the rows model_agreement, rtl_* and flow_* are not
+measured.
 
-Open items are printed by CI from signoff/pending. Among them is a case from the second review of the
-plan: raising EN under a full-scale tone stores the tone's value on Ct, and the output has not
-recovered 20 ms later (bench toneon).
+Four crossing corners, in which supply or the passives move against the transistors, were run outside
+sign-off with the extracted core (bielec crossing corners). transfer_a misses at two of them, at
+0.09735 mA/V with ff at 85 C and the passives high and at 0.1764 mA/V with ss at -40 C and the passives
+low. The two differ by a factor of 1.81 where the window spans 1.67, so no R1 holds both, and the miss
+stands on the pending list as crossing_transfer_a.
 
-## 3. Use
+The core alone is judged by `signoff run signoff/bielec_core.toml`, which ended with SIGNOFF PASS.
+It passes Magic DRC with no violation and netgen LVS (24 devices and 12 ports match), and the ratio
+of the extracted core (core_ratio) is 0.50108 to 0.50131 over the three corners.
+
+## 3. Layout
+
+The core measures 174.7 um by 196.2 um, an area of 34267 um2 (bielec_core.area_um2). The Ct array of
+both sides is one common-centroid block of 16 units with a dummy ring. The input pair and R1 sit below
+it and the range switches in their isolated p-wells at its lower corners.
+
+![bielec core layout](doc/img/bielec_core.png)
+
+## 4. Use
 
 The main job runs the whole circuit at typical, with its logic, and prints the transfer in both
 ranges:
 
     make sim
+
+The core's GDS is written to build/ by:
+
+    make layout
 
 The tests run pytest on the measurement code and then `signoff run` on every configuration in
 signoff/:
