@@ -9,7 +9,7 @@ HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS   := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all ctrl layout sim pytest signoff test plots clean
+.PHONY: all ctrl layout sim model rtl flow pytest signoff test plots clean
 
 all: ctrl
 .DELETE_ON_ERROR:
@@ -52,6 +52,29 @@ sim: build/bielec_ctrl.spice
 	signoff sim signoff/bielec.toml func --corner tt
 
 # -----------------------------------------------------------------------------
+# Real-number model against the transistors at typical
+# -----------------------------------------------------------------------------
+
+model: build/bielec_ctrl.spice build/bielec_core.gds
+	signoff sim signoff/bielec.toml model --corner tt --samples 0 -j 1 --out build/model
+
+# -----------------------------------------------------------------------------
+# Control logic around the model in Icarus and Verilator
+# -----------------------------------------------------------------------------
+
+# writes build/tb; signoff runs the same script in a folder of its own
+rtl:
+	bash tb/run.sh
+
+# -----------------------------------------------------------------------------
+# Control logic through the stock ORFS flow
+# -----------------------------------------------------------------------------
+
+# writes build/flow; signoff runs the same script in a folder of its own
+flow:
+	bash flow/run.sh
+
+# -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 
@@ -70,6 +93,39 @@ signoff: build/bielec_ctrl.spice build/bielec_core.gds
 	@cat signoff/pending
 
 test: pytest signoff
+
+# -----------------------------------------------------------------------------
+# Long records, outside CI
+# -----------------------------------------------------------------------------
+
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_PARAMS  := $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/spec/model/$(corner)/model_params.txt)
+RECORD_MODEL   := model/bielec_model.sv benches/model_drive.sv rtl/bielec_ctrl.sv
+
+.PHONY: records records-params records-level records-noise records-highpass records-thd
+
+records: records-level records-noise records-highpass records-thd
+
+records-params: $(RECORD_PARAMS)
+
+# signoff empties each corner's folder before the model bench runs in it
+$(RECORD_PARAMS): build/records/%/model_params.txt: benches/model.py $(wildcard benches/model/*.sp) model/bielec_model.sv \
+		build/bielec_ctrl.spice build/bielec_core.gds
+	signoff sim signoff/bielec.toml model --corner $(firstword $(subst /, ,$*)) --samples 0 -j 1 --out build/records/$(firstword $(subst /, ,$*))
+
+records-level: $(RECORD_PARAMS) $(RECORD_MODEL)
+	$(PYTHON) scripts/records.py level
+
+records-noise: $(RECORD_PARAMS) $(RECORD_MODEL)
+	$(PYTHON) scripts/records.py noise
+
+records-highpass: $(RECORD_PARAMS) $(RECORD_MODEL)
+	$(PYTHON) scripts/records.py highpass
+
+# transistor runs with the extracted core, two at a time
+records-thd: build/bielec_ctrl.spice build/bielec_core.gds
+	signoff sim signoff/bielec.toml thd --corner tt --samples 0 -j 2 --at level=0.1,0.3,1,2 --out build/records/thd
+	$(PYTHON) scripts/records.py thd
 
 # -----------------------------------------------------------------------------
 # Datasheet figures, from the last signoff runs

@@ -4,6 +4,7 @@ bielec thd: distortion at full scale
 * Full-scale 1 kHz tone, output current and output-pair drains
 *------------------------------------------------------------------------------
 .param rng=0
+.param level=1
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
 
@@ -15,7 +16,7 @@ Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 
 * microphone, full scale: 50 mV peak in range A, 100 mV in range B
 Cm inp m 5p
-Vm m inn dc 0 sin(0 {0.05*(1+rng)} 1k)
+Vm m inn dc 0 sin(0 {0.05*(1+rng)*level} 1k)
 
 Xdut inp inn outp outn ibias en range vdd 0 bielec
 

@@ -15,8 +15,8 @@ The inputs are held through F by the specification's anti-parallel diode-connect
 only leakage, and the output common mode is held by a CMFB that trims I_C. There are no coupling
 capacitors.
 
-The transfer is i_od / v_m = C_m / (Ct R1), with i_od the current in the 10 kOhm load between OUTN and
-OUTP. Range A uses Ct = 4 pF and takes 50 mV peak. Range B adds Ct_B for 8 pF and takes 100 mV peak.
+The transfer is i_od / v_m = 2 C_m / (R1 Ct), with i_od the current in the 10 kOhm load between OUTN
+and OUTP. Range A uses Ct = 4 pF and takes 50 mV peak. Range B adds Ct_B for 8 pF and takes 100 mV peak.
 
 The macro contains seven blocks. The core (input pair, Ct_A and Ct_B in 1 pF MIM units, R1 and the
 range switches) is drawn. The input bias, the second stage, the output stage, the CMFB and the bias
@@ -65,7 +65,7 @@ The ports are listed below in the order of the subcircuit ``bielec``.
    * - INP, INN
      - Microphone terminals. Their DC is set inside through the leakage pfets. Outside leakage that
        enters one input alone returns through that side's pfets, so it must stay below 4 fA at 27 C
-       and below 1.5 pA at 85 C. No limit is stated at -40 C (section 8).
+       and below 1.5 pA at 85 C. No limit is stated at -40 C (section 11).
    * - OUTP, OUTN
      - Differential current outputs with their common mode held at VREF (about M1's V_GS) by the CMFB.
        The next stage is 10 kOhm between them with 0.5 pF on each.
@@ -120,7 +120,8 @@ Every figure in this section comes from ``signoff run signoff/bielec.toml``. Eac
 the amplifier with the core extracted from its layout and the other blocks from their netlists, with
 the control logic as its synthesised netlist. The sign-off tool reports the rows as met on the
 schematic, because only the core has a layout. A row with several cases (range, tone, pulse width)
-gives the worst case at each corner. The table below holds the rows judged at every corner.
+gives the worst case at each corner. The rows of the model and of the control logic are given in
+sections 7 and 8. The table below holds the rows judged at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +247,11 @@ gives the worst case at each corner. The table below holds the rows judged at ev
      - uA
      - overrange
 
+The high-pass corners at tt and slow_cold are set by ngspice's gmin of 1e-12 S on the junctions at
+INP and X, so they are upper bounds. With gmin cut, the model bench finds R_P of 3180 GOhm at tt and
+461,000 GOhm at slow_cold, which puts the range A corner at 0.0123 Hz and 0.000075 Hz (bielec records,
+section 5). At fast_hot, where R_P is 7.98 GOhm, bench ac gives 5.89 Hz and the model 5.55 Hz.
+
 The rows judged at tt alone are listed below (same run, amplifier with the extracted core).
 
 .. list-table::
@@ -282,7 +288,7 @@ The rows judged at tt alone are listed below (same run, amplifier with the extra
      - ac
 
 The input leakage rows are listed below (same run, amplifier with the extracted core, gmin cut as in
-section 2). No figure is made at slow_cold (section 8).
+section 2). No figure is made at slow_cold (section 11).
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +441,259 @@ worst of the three change times at each corner.
      - 61.91
      - ms
 
-6. Layout
+6. Overload
+===========
+
+Beyond full scale the class-A output clips at plus and minus the bias of Mo2, about 10 uA. The
+model bench reads that bias from the output stage alone (I_CLIP in section 7), and the model's
+linearity record (bielec records, section 3) puts the clip of range A at 77.4 mV peak at tt,
+94.2 mV at slow_cold and 61.2 mV at fast_hot, and that of range B at twice these. Full scale
+therefore reaches the clip nowhere, with the least room at fast_hot (1.22 times full scale).
+
+Entering and leaving the clip, no loop rings. Bench overrange drives three times full scale at 1 kHz
+in each range, and row overrange_ring holds the largest departure of the load current from its local
+fit within 0.2 uA (section 4). THD against level on the transistors at tt is given below (bench thd
+at levels of 0.1 to 2 times full scale, amplifier with the extracted core, run by
+``make records-thd``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Level over full scale
+     - Range A
+     - Range B
+   * - 0.1
+     - 0.000068 %
+     - 0.000066 %
+   * - 0.3
+     - 0.00049 %
+     - 0.00026 %
+   * - 1
+     - 0.0097 %
+     - 0.0051 %
+   * - 2
+     - 9.80 %
+     - 10.07 %
+
+7. Real-number model
+====================
+
+model/bielec_model.sv describes the amplifier in real numbers and runs under Icarus Verilog and
+Verilator. Per side, the microphone current charges Ct (Ct_A in range A, Ct_A + Ct_B in range B)
+and the leakage pfets drain it through R_P, which sets the high-pass corner 1/(2 pi R_P Ct). Mo1
+carries the microphone current and the current out of F through R1 and the conductance G_F at F,
+Mo2 copies it with the ratio COPY, and the output clips at I_CLIP. The closed loop then applies
+T/(1+T), with the differential loop gain T as a single pole through its value at 1 kHz, and the load
+takes its share against the conductance G_OUT at each output. The offset I_OS is added, and a seeded
+generator adds white noise at the input, sized to the input noise of 100 Hz to 10 kHz. The model
+contains the control logic of rtl/bielec_ctrl.sv, and it stands in for the bias block's RDY, ACK and
+SOFT with the delays of the transistor runs (section 8). Every parameter is a module parameter.
+
+The model bench (bench model of ``signoff run signoff/bielec.toml``) takes the parameters at each
+corner from block simulations: R1, Ct_A, Ct_B and R_P from the core and the input bias alone with
+their nodes held at the amplifier's operating point (R_P with gmin cut to 1e-21 and then 1e-22 S),
+COPY, G_F, G_OUT and I_CLIP from the output stage and the CMFB alone, and the operating point, the
+offset, the input noise and the loop gain from the blocks wired as in the amplifier with balanced
+Tian probes at F. It then runs the model at 1 kHz in range A under Icarus Verilog and the whole
+amplifier in an .ac at the same corner, and compares the two. The core is extracted from its layout
+and the other blocks are their netlists. The parameters it found are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 13 13 10 11
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Block run
+   * - R1
+     - 19.10
+     - 20.96
+     - 16.95
+     - kOhm
+     - feedback
+   * - Ct_A per side
+     - 4.068
+     - 4.574
+     - 3.594
+     - pF
+     - feedback
+   * - Ct_B per side
+     - 4.012
+     - 4.510
+     - 3.542
+     - pF
+     - feedback
+   * - R_P per side
+     - 3180
+     - 461200
+     - 7.978
+     - GOhm
+     - feedback
+   * - Mo2 over Mo1 (COPY)
+     - 1.0007
+     - 0.9995
+     - 1.0018
+     -
+     - out
+   * - Conductance at F, per side (G_F)
+     - 0.805
+     - 0.900
+     - 0.832
+     - uS
+     - out
+   * - Conductance at OUT, per side (G_OUT)
+     - 0.784
+     - 0.890
+     - 0.772
+     - uS
+     - out
+   * - Bias of Mo2, the clip level (I_CLIP)
+     - 10.05
+     - 9.91
+     - 10.14
+     - uA
+     - out
+   * - Offset, no mismatch (I_OS)
+     - 0.000018
+     - 0.000016
+     - -0.000002
+     - uA
+     - loop
+   * - Differential loop gain at 1 kHz
+     - 48.89
+     - 51.18
+     - 44.84
+     - dB
+     - loop
+   * - Its single pole (LOOP_POLE)
+     - 2056
+     - 2001
+     - 2338
+     - Hz
+     - loop
+   * - Input noise, 100 Hz to 10 kHz
+     - 5.974
+     - 6.432
+     - 5.722
+     - uV rms
+     - loop
+
+The rows of the model are listed below (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 11 11 11 11
+
+   * - Parameter (row)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Range A transfer at 1 kHz, transistors (bench model)
+     -
+     - 0.12899
+     - 0.10456
+     - 0.16421
+     - mA/V
+   * - Range A transfer at 1 kHz, model (model_gm_a)
+     - 0.10125 to 0.16875
+     - 0.12889
+     - 0.10449
+     - 0.16409
+     - mA/V
+   * - Model against transistors (model_agreement)
+     - within 3
+     - -0.077
+     - -0.074
+     - -0.070
+     - %
+
+The model's long records (linearity over level, a long output spectrum with the noise term and the
+high-pass response down to 1 Hz at each corner) are make targets outside CI, written up in bielec
+records. Below the clip the model is linear to six digits, and its THD stays at the numerical floor,
+so it holds none of the transistors' distortion (section 6). The noise over 100 Hz to 10 kHz of a
+one-second record at tt, 5.96 uV, agrees with the bench's 5.97 uV within the record's scatter.
+
+8. Control logic
+================
+
+The control logic (rtl/bielec_ctrl.sv) has no clock. It decodes the range switches as
+SELA = !RDY | !RANGE and SELB = !RDY | RANGE, passes EN to the bias block, and holds the release
+request REQ. REQ is set by RDY rising or by any change of SELA or SELB, and it is cleared only when
+ACK arrives and the latched switch state has caught up. It is reset while EN is low. The logic is
+synthesised by Yosys to sky130_fd_sc_hd cells, three of them dlrtp_1 latches placed in the source.
+
+Bench rtl runs a self-checking testbench of the model with its control logic under Icarus Verilog
+and Verilator, and a reset test under Icarus Verilog. The testbench drives power-up in each range,
+live RANGE changes both ways, RANGE pulses of 100 ns and 1 us, a change inside an open window and
+one while ACK is high, a burst of 41 RANGE edges, and EN dropped while running. About 267,000 checks
+cover the switch states, the request and its acknowledge, the window's length, the transfer in each
+range against the model's own equations within 0.1%, and the mean output after each change. The
+stand-in's delays were measured on the schematic at tt with the deck of bench window, and are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Delay
+     - Value
+     - Measured from
+   * - EN rising to RDY (T_READY)
+     - 122.3 us
+     - EN at 0.2 ms
+   * - REQ rising to ACK, timer at rest (T_RESET)
+     - 627.5 us
+     - EN at 0.2 ms
+   * - REQ rising to ACK, timer at its on level (T_ACK_ON)
+     - 65.0 us
+     - RANGE changed 1 ms after power-up
+   * - Release window after REQ falls (T_WINDOW)
+     - 87.40 ms
+     - deck as run
+   * - One release channel at the on level (G_RELEASE)
+     - 1.56 nS
+     - DC sweep of one channel
+
+The control logic is placed and routed by the kit's stock OpenROAD flow on sky130hd (bench flow,
+flow/run.sh) on a die of 60 um by 60 um. Its SDC times every port against a 100 ns virtual clock
+with 20 ns of input and output delay and a 5% derate, at the slow corner (ss, 1.60 V, -40 C) and the
+fast corner (ff, 1.95 V, -40 C) of the cell library. Four endpoints are timed, the outputs BEN,
+SELA, SELB and REQ. The latches' data and enable paths are not timed, because their enables are
+not clocks. The results of both benches are listed below (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Parameter (row)
+     - Limit
+     - Result
+   * - Failed checks under Icarus Verilog (rtl_icarus)
+     - none
+     - 0
+   * - Failed checks under Verilator (rtl_verilator)
+     - none
+     - 0
+   * - Unknown outputs after the reset test (rtl_reset)
+     - none
+     - 0
+   * - Routing DRC and antenna violations (flow_violations)
+     - none
+     - 0
+   * - Worst setup slack, slow and fast corners (flow_setup)
+     - at least 0
+     - 57.77 ns (slow)
+   * - Worst hold slack, slow and fast corners (flow_hold)
+     - at least 0
+     - 0.174 ns (fast)
+
+9. Layout
 =========
 
 The core is drawn by a klayout.db script and measures 174.7 um by 196.2 um (34267 um2). Ct_A and Ct_B
@@ -469,8 +727,8 @@ Its results are listed below (core alone, extracted).
      -
      - 34267 um2
 
-7. Typical curves
-=================
+10. Typical curves
+==================
 
 The transfer in both ranges at every corner (amplifier with the extracted core, bench ac of
 ``signoff run signoff/bielec.toml``):
@@ -487,8 +745,13 @@ RANGE to B at 4.5 ms (amplifier with the extracted core, bench func of the same 
 
 .. image:: img/func.png
 
-8. Departures and open items
-============================
+THD of the load current against level at tt, in both ranges (amplifier with the extracted core, bench
+thd at levels of 0.1 to 2 times full scale, ``make records-thd``):
+
+.. image:: img/thd_level.png
+
+11. Departures and open items
+=============================
 
 The architecture (bielec architecture, section 4) places Cc with a series Rz from G to F. A plain Cc
 fed G forward into F, and once Mo1 neared cut-off the loop rang at each clip edge. Cc is therefore
@@ -503,9 +766,11 @@ leak_offset) is therefore a listed miss, at 9.30 uA at tt and 0.419 uA at fast_h
 leakage limit is stated per corner instead (section 2).
 
 At -40 C the leakage pfets conduct about 1e-17 S, and ngspice finds no operating point of the
-amplifier with gmin below 1e-14 S. No leakage figure can be made there free of gmin. The rows
-leak_port_cold, leak_gmin_cold and leak_rp_cold, and the slow_cold case of leak_offset, are not
-measured and stand open as a limit of the simulator.
+amplifier with gmin below 1e-14 S. No leakage figure of the whole amplifier can be made there free of
+gmin. The rows leak_port_cold, leak_gmin_cold and leak_rp_cold, and the slow_cold case of
+leak_offset, are not measured and stand open as a limit of the simulator. The model bench's block
+run of the core and the input bias alone stands in for leak_rp_cold, with R_P of 461,000 GOhm a side
+at slow_cold (section 7).
 
 The specification's ranges of supply and temperature also allow corners in which supply or the
 passives move against the transistors. Four such crossings were run outside sign-off, as written up
@@ -522,7 +787,17 @@ In bench stab at tt (both ranges) and at slow_cold (range A), and in one mismatc
 tt, ngspice reached the operating point only through its transient fallback. Each of these runs
 showed RDY high, SOFT off and the switches matching RANGE before it printed a figure.
 
-The real-number model, the self-checking logic bench and the control logic's OpenROAD flow are not
-built yet, so the rows model_agreement, rtl_icarus, rtl_verilator, rtl_reset, flow_violations,
-flow_setup and flow_hold are not measured. Every open item stands on the project's pending list, and
-``signoff run signoff/bielec.toml`` ended with SIGNOFF OPEN.
+ACK is a short pulse. On the schematic at tt it reaches about 0.8 V for about 0.2 us, because the
+logic clears REQ as soon as it reads ACK and the timer then drops ACK. The handshake completed in every
+transistor run (bench window and the mode-change benches at every corner), but the seen latches are
+gated by a pulse below half the supply, which leaves little margin. It is open.
+
+The real-number model holds no distortion below its clip, no common-mode behaviour and no supply
+dependence, and it stands in for the bias block with delays measured at tt alone. The control logic's
+flow times the four outputs at both corners, but not the latches' data and enable paths, whose
+enables are no clocks. The THD record on the transistors has no level between 1 and 2 times full
+scale, so the transistors' bend into the clip is not located. The benches were not run at supplies
+or temperatures between the corners, and no figure in this datasheet comes from silicon.
+
+Every open item stands on the project's pending list, and ``signoff run signoff/bielec.toml`` ended
+with SIGNOFF OPEN.

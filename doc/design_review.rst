@@ -59,8 +59,11 @@ The table below holds the findings R1 to R9 of the first review.
    * - R7
      - The flow's slack rows cannot fail for clockless logic.
      - The flow rows prove nothing
-     - A virtual clock with input and output delays on every port.
-     - Pending. The flow is not run yet.
+     - A virtual clock with input and output delays on every port, a 5% derate, the kit's ss and ff
+       Liberty as the flow's slow and fast corners, and a flow script that fails when it times no
+       endpoint or finds a report missing.
+     - Bench flow, rows flow_violations, flow_setup and flow_hold (four output endpoints timed at
+       both corners); its fault is the logic fault of bench rtl.
    * - R8
      - Mo1 left saturation at fast_hot full scale.
      - Weakens margin
@@ -178,7 +181,9 @@ leakage bias.
      - ctrl latches REQ on any change of SELA or SELB against copies taken at ACK, and clears it only
        when ACK arrives and the copies have caught up.
      - rangeab with RANGE pulses of 100 ns and 1 us; the ngspice test of the control netlist in
-       pytest. The logic bench is not written yet.
+       pytest; bench rtl (the logic around the model in Icarus Verilog and Verilator, with 100 ns
+       and 1 us pulses, a change while ACK is high and EN dropped while running), its reset test
+       (row rtl_reset) and its planted logic fault.
    * - M4
      - ngspice's gmin hid the leakage bias below 85 C.
      - The stated port limit would be a simulator floor
@@ -197,7 +202,9 @@ leakage bias.
 ==============================
 
 The findings N1 and N2 came from reading the release timer as built and running it alone with its
-logic. Bench window runs bielec_bias and bielec_ctrl from their netlists, without the amplifier.
+logic. Bench window runs bielec_bias and bielec_ctrl from their netlists, without the amplifier. N4
+and N5 came from building the model and the logic bench, which took the timer's delays and the
+leakage bias's R_p from transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -229,4 +236,20 @@ logic. Bench window runs bielec_bias and bielec_ctrl from their netlists, withou
      - The design keeps the follower-driven Cc of L3, and its supply current is about 112 uA at tt,
        within the specification's 180 uA. The datasheet states both departures.
      - Rows pm_dm, pm_cmi, pm_cmo, overrange_ring and idd.
-
+   * - N4
+     - Bench ac reads the range A high-pass corner as 0.326 Hz at tt and 0.278 Hz at slow_cold. The
+       model bench, with gmin cut to 1e-22 S, finds R_p of 3181 GOhm at tt, a corner of 0.0123 Hz.
+       The bench's figures are set by ngspice's gmin of 1e-12 S on the junctions at INP and X.
+     - The high-pass figures below 85 C are the simulator's, not the leakage bias's
+     - None in the circuit. Row fhp stays an upper bound, which gmin can only raise, and the
+       datasheet gives the corner from the model bench's R_p beside it.
+     - Model bench (R_p at every corner, gmin shift under 5%); the model's high-pass record at every
+       corner (bielec records, section 5).
+   * - N5
+     - ACK is a short pulse. On the schematic at tt it reaches about 0.8 V for about 0.2 us before REQ
+       falls, because the logic clears REQ as soon as it reads ACK and the timer then drops ACK.
+     - Weakens margin: the seen latches are gated by a pulse below half the supply
+     - Open. The handshake completed in every transistor run, and the model stands in with a clean
+       ACK.
+     - Bench window (rows window_restart and window_length at every corner), the mode-change rows at
+       every corner, and bench rtl for the logic's side of the handshake.

@@ -218,3 +218,62 @@ transistors'. With resistors and capacitors high and ff at 85 C, it is 0.0974 mA
 low and ss at -40 C it is 0.1764 mA/V (extracted core, crossing corners outside sign-off). Those
 two figures differ by a factor of 1.81, where the specification's window spans 1.67, so no R1
 brings both inside. It stays an open item with its figures.
+
+23. Model transfer read inside a release window
+===============================================
+
+The model's range A transfer at 1 kHz came out 0.1% lower and 1.7 degrees earlier under Verilator
+than under Icarus Verilog. The driver held EN high from time 0, so the control logic's latches were
+never reset. Icarus kept REQ unknown and never opened a window, while Verilator started REQ at a
+defined level, opened a release window and measured the transfer while the channels were on. The
+driver now holds EN low for 10 us first, cuts the window short and prints no figure when SOFT is high
+at any point of the measurement. Both simulators then give the same figures to six digits.
+
+24. Block figures lost between analyses
+=======================================
+
+The first block decks of the model bench printed no R1, Ct_B or clip current. Each figure was
+computed from a vector of an earlier analysis, and ngspice keeps a vector made by ``let`` in the
+plot of the analysis that was current, which the next analysis replaces. Those values are now held
+in vectors made in the constant plot before the first analysis and set by index.
+
+25. Control logic outputs untimed in the flow
+=============================================
+
+Under the virtual clock the flow timed BEN, SELA and SELB but left REQ and the latches' inputs
+unconstrained. The latch enables (ACK and the decoded change) are no clocks, and OpenSTA skips the
+latches' reset arcs by default, so no timed path reached REQ. The flow now enables those arcs in an
+OpenSTA setting read before every stage, and REQ is timed through the reset of its latch. The latches'
+data and enable paths stay untimed, which the flow script prints.
+
+26. Delay cells on the control logic's ports
+============================================
+
+The flow's port buffering placed clkdlybuf4s15_1, a delay cell of about 0.5 ns, on every port,
+because it treats the delay cells as plain buffers. The buffer is now named as buf_2. The flow also
+passed the SDC's 100 ns period to ABC as 100 ps, because it reads the period as picoseconds where
+sky130hd counts in ns, and the period for ABC is now given in ps.
+
+27. Model's acknowledge faster than the timer's
+===============================================
+
+The model's stand-in answered a request in a few microseconds when its timer was already at the on
+level, where the transistors (bench window at tt) take at least 65 us, and it dropped RDY one model
+step after EN fell, so for that step the switches followed RANGE with EN low. The stand-in now waits
+T_ACK_ON after REQ rises, and RDY is gated by BEN as in the bias block's output NOR.
+
+28. Stored charge read off by a model step
+==========================================
+
+The logic bench's check of the charge stored by a B to A change without release read 1.3% off the
+prediction of half the signal. The model stores the signal of the update before the change, which lay
+25 us before the tone's peak at the bench's first step. The change is now placed just after the
+update on the peak.
+
+29. High-pass corner of the model against bench ac
+==================================================
+
+The model's high-pass record put the range A corner 26 times below bench ac's at tt and 3700 times
+below at slow_cold. The model takes R_P from the core and input bias with gmin cut to 1e-22 S, while
+bench ac runs with ngspice's default gmin of 1e-12 S on each junction at INP and X. The circuit was
+not changed. Row fhp stays an upper bound, and the datasheet gives the corner from R_P beside it.

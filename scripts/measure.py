@@ -40,18 +40,22 @@ def parse_window(text, what):
     return start, stop
 
 
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read it ({error.strerror})")
+
+
 def read_table(path, scale, columns):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict holding the scale column (time or frequency) and the named columns.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found")
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read it ({error.strerror})")
+    text = read_text(path)
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
@@ -214,10 +218,7 @@ def window_minimum(time, columns, start, stop):
 def read_values(path, names):
     """Read 'name = value' lines, as ngspice's print writes them, for the names asked."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found")
+    text = read_text(path)
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
@@ -388,6 +389,43 @@ def clip_levels(vm, iod, linear_share=0.25, clipped_share=0.9):
 # -----------------------------------------------------------------------------
 # Post script support
 # -----------------------------------------------------------------------------
+
+def read_log_values(path, names):
+    """Read 'name = value' lines of the names asked from an ngspice log.
+
+    Other lines are passed over, but a line that ngspice starts with 'Error'
+    voids the run, and so does a name printed twice or printed empty.
+    """
+    path = Path(path)
+    text = read_text(path)
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.lstrip().lower().startswith("error"):
+            raise MeasureError(f"{path}, line {number}: {line.strip()}")
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() not in names:
+            continue
+        name = parts[0].strip()
+        if name in values:
+            raise MeasureError(f"{path}, line {number}: {name} printed twice")
+        values[name] = parse_number(parts[1], f"{path}, line {number}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {' '.join(missing)}")
+    return values
+
+
+def single_pole(t_re, t_im, freq):
+    """DC gain and pole of T = a0 / (1 + j f / fp) through one complex loop gain.
+
+    A loop gain with no lagging phase, or with a negative real part, has no
+    such fit.
+    """
+    if not (t_re > 0 and t_im < 0):
+        raise MeasureError(f"loop gain {t_re:g} {t_im:+g}j at {freq:g} Hz has no single-pole fit")
+    magnitude_sq = t_re * t_re + t_im * t_im
+    return magnitude_sq / t_re, freq * t_re / -t_im
+
 
 def data_dir(given):
     folder = given or os.environ.get("SIGNOFF_DIR")

@@ -10,7 +10,7 @@ XM1P D1P INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58
 XM1N D1N INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * transfer resistor
-* two straight segments joined in metal, as drawn; 19.6 kOhm at tt with both
+* two straight segments joined in metal, as drawn; 19.1 kOhm at tt with both
 * segments' heads, wide for matching
 .param r1_length=80.5
 XR1A FP R1M VSS sky130_fd_pr__res_high_po W=1.41 L={r1_length/2}

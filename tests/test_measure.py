@@ -413,3 +413,47 @@ def test_post_startup_prints_settle_ms(tmp_path):
     assert result.returncode == 0, result.stderr
     expected_ms = (0.2e-3 * math.log(60) - 9e-6) * 1e3
     assert figures(result.stdout)["settle_ms"] == pytest.approx(expected_ms, abs=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Model parameters
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("a0, pole", [(300.0, 2e3), (1e5, 10.0)])
+def test_single_pole_through_one_loop_gain(a0, pole):
+    loop = a0 / complex(1, FREQ / pole)
+    fitted_a0, fitted_pole = measure.single_pole(loop.real, loop.imag, FREQ)
+    assert fitted_a0 == pytest.approx(a0, rel=1e-9)
+    assert fitted_pole == pytest.approx(pole, rel=1e-9)
+
+
+@pytest.mark.parametrize("loop", [complex(250, 120), complex(-250, -120)])
+def test_single_pole_refuses_a_leading_or_inverted_loop(loop):
+    with pytest.raises(measure.MeasureError):
+        measure.single_pole(loop.real, loop.imag, FREQ)
+
+
+def test_log_values_pass_over_other_lines(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("Circuit: bielec\nrdy_v = 1.79989\nnote: ready\nloop_re = 250.276\n"
+                   "loop_im = -121.731\nv_inp = 0.43333\n")
+    values = measure.read_log_values(log, ["loop_re", "loop_im"])
+    assert values == {"loop_re": 250.276, "loop_im": -121.731}
+
+
+@pytest.mark.parametrize("text", [
+    "loop_re = 250.276\n",                                   # loop_im missing
+    "loop_re = 250.276\nloop_im = \n",                       # printed empty
+    "loop_re = 250.276\nloop_im = -121.7\nloop_im = -1\n",   # printed twice
+    "Error: RHS invalid\nloop_re = 250.276\nloop_im = -121.7\n",
+])
+def test_log_values_fail_on_a_missing_empty_repeated_or_error_line(tmp_path, text):
+    log = tmp_path / "loop.log"
+    log.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_log_values(log, ["loop_re", "loop_im"])
+
+
+def test_log_values_fail_on_a_missing_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_log_values(tmp_path / "none.log", ["loop_re"])

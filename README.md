@@ -44,17 +44,20 @@ driven from F through a pfet_01v8_lvt source follower (W=100 um, L=0.5 um) in pl
 Rz, because the plain Cc fed G forward into F and the loop rang at each clip edge. The supply current
 is 111.7 uA at tt, above the architecture's budget of 80 uA and within the specification's 180 uA.
 
-R1 is res_high_po W=1.41 um in two straight segments of 40.25 um (80.5 um), about 19.6 kOhm at tt,
-where the specification gives 18.5 kOhm. Its length was re-centred on the extracted core so that the
+R1 is res_high_po W=1.41 um in two straight segments of 40.25 um (80.5 um), 19.10 kOhm at tt in the
+model bench's block run, where the specification gives 18.5 kOhm. Its length was re-centred on the extracted core so that the
 transfer window holds at every corner with Ct at 4.00 pF. I_C is split into 8 uA on the fixed line PB
 and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/bielec.toml`. Every bench except window simulates
-the amplifier with the core extracted from its layout and the other blocks from their SPICE netlists.
-Bench window runs bielec_bias and bielec_ctrl alone from their netlists (schematic), without the
-amplifier. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot
+The figures below come from `signoff run signoff/bielec.toml`. Every bench except window, model, rtl
+and flow simulates the amplifier with the core extracted from its layout and the other blocks from
+their SPICE netlists. Bench window runs bielec_bias and bielec_ctrl alone from their netlists
+(schematic), without the amplifier. Bench model takes the real-number model's parameters from block
+runs with the same netlists and compares the model with the whole amplifier. Bench rtl runs the logic
+bench around the model (model figures), and bench flow takes the control logic through the stock
+OpenROAD flow on sky130hd. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot
 (ff, 1.98 V, 85 C, low R and C). Values are given as tt / slow_cold / fast_hot, and a row with several
 cases (range, tone, pulse width or change time) gives the worst of them at each corner.
 
@@ -93,14 +96,23 @@ cases (range, tone, pulse width or change time) gives the worst of them at each 
 | window_restart, timer at the acknowledge | at most 10 mV | 2.009 / 1.146 / 1.443 mV | window |
 | window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 61.91 ms | window |
 | stab_closed_loop, both ranges | within 0.5% | -8.2e-7 / 8.0e-7 / 0.0231 % | stab |
+| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.077 / -0.074 / -0.070 % | model |
+| model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1289 / 0.1045 / 0.1641 mA/V | model |
+| rtl_icarus, failed checks of the logic bench | none | 0 | rtl |
+| rtl_verilator, failed checks of the logic bench | none | 0 | rtl |
+| rtl_reset, unknown outputs after reset | none | 0 | rtl |
+| flow_violations, routing DRC and antenna | none | 0 | flow |
+| flow_setup, worst setup slack, slow and fast | at least 0 ns | 57.77 ns | flow |
+| flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.174 ns | flow |
 
 The run ended with SIGNOFF OPEN. Every row that failed is on the pending list (signoff/pending). The
 leakage rows at slow_cold give no figure, because ngspice finds no operating point at -40 C with gmin
 below the leakage pfets' conductance. The 0.9 pA case is a listed miss at tt, because the
 specification's leakage pfets pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage limit
-is therefore stated per corner, 4 fA at 27 C and 1.5 pA at 85 C. The model, the logic bench and the
-control logic's OpenROAD flow are not built yet, so the rows model_agreement, rtl_* and flow_* are not
-measured.
+is therefore stated per corner, 4 fA at 27 C and 1.5 pA at 85 C. The range A high-pass corners at tt
+and slow_cold are set by ngspice's gmin in bench ac and are upper bounds. With gmin cut, the model
+bench's R_p gives 0.0123 Hz at tt. The four planted faults (two in circuits, one in the layout, one
+in the logic) were each caught.
 
 Four crossing corners, in which supply or the passives move against the transistors, were run outside
 sign-off with the extracted core (bielec crossing corners). transfer_a misses at two of them, at
@@ -131,10 +143,27 @@ The core's GDS is written to build/ by:
 
     make layout
 
+The real-number model against the transistors at typical, the logic bench under Icarus Verilog and
+Verilator, and the control logic through the OpenROAD flow run by:
+
+    make model
+    make rtl
+    make flow
+
+The long records on the model (linearity over level, a long output spectrum, the high-pass response
+to 1 Hz at each corner) and THD against level on the transistors are outside CI, written up in
+doc/records.rst:
+
+    make records
+
 The tests run pytest on the measurement code and then `signoff run` on every configuration in
 signoff/:
 
     make test
+
+Besides `signoff`, the tests need ngspice, Yosys, Magic, netgen, KLayout, Icarus Verilog, Verilator,
+OpenROAD and OpenROAD-flow-scripts (in FLOW_HOME) and the SKY130 kit (in PDK_ROOT); `.ci/run`
+checks for each and installs the Python packages of requirements.txt.
 
 Sign-off uses the `signoff` command, which this project needs and does not contain. Only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending
