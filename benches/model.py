@@ -5,7 +5,6 @@
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,12 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import model_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECKS       = ROOT / "benches" / "model"
-MODEL       = ROOT / "model" / "bielec_model.sv"
-DRIVER      = ROOT / "benches" / "model_drive.sv"
-CONTROL     = ROOT / "rtl" / "bielec_ctrl.sv"
 
 FREQ        = 1e3       # Hz, comparison and loop gain
 AMPLITUDE   = 10e-3     # V peak, a fifth of range A's full scale
@@ -112,44 +109,17 @@ def block_parameters(folder):
 
 def run_model(folder, parameters):
     """Range A transfer of the model at FREQ under Icarus Verilog."""
-    for tool in ["iverilog", "vvp"]:
-        if not shutil.which(tool):
-            raise MeasureError(f"{tool} is not on PATH")
-    overrides = [f"-Pmodel_drive.{name}={value:.9g}" for name, value in parameters.items()]
-    overrides += [f"-Pmodel_drive.SEED={SEED}", f"-Pmodel_drive.STEP={STEP:g}"]
-    image = folder / "model_drive.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_drive", *overrides,
-                            str(MODEL), str(DRIVER), str(CONTROL)],
-                           capture_output=True, text=True)
-    (folder / "model_build.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog exited with {build.returncode}; see {folder / 'model_build.log'}")
+    image = model_run.build(folder, {**parameters, "SEED": SEED, "STEP": STEP}, "icarus")
 
     # tone from 1 ms, judged from 3 ms over whole periods
     tone, first, samples = round(1e-3 / STEP), round(3e-3 / STEP), round(PERIODS / (FREQ * STEP)) + 1
-    plusargs = [f"+FREQ={FREQ:g}", f"+AMPLITUDE={AMPLITUDE:g}", "+PHASE=0", "+RANGE=0",
-                f"+TONE={tone}", f"+FIRST={first}", f"+SAMPLES={samples}", "+OUT=model_samples.dat"]
-    log = folder / "model_run.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0 or "model_drive: done" not in log.read_text():
-        raise MeasureError(f"the model's run did not end; see {log}")
-    counts = measure.read_log_values(log, ["samples_written", "steps_not_ready"])
-    if counts["steps_not_ready"] != 0 or counts["samples_written"] != samples:
-        raise MeasureError(f"the model was not ready in range A or its window was open; see {log}")
+    arguments = [f"+FREQ={FREQ:g}", f"+AMPLITUDE={AMPLITUDE:g}", "+PHASE=0", "+RANGE=0",
+                 f"+TONE={tone}", f"+FIRST={first}"]
+    vm, iod = model_run.record(folder, image, "model_run", arguments, samples)
 
-    try:
-        data = np.loadtxt(folder / "model_samples.dat", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"model_samples.dat: {error}")
-    if data.shape != (samples, 2):
-        raise MeasureError(f"model_samples.dat holds {data.shape}, not {samples} rows of vm and iod")
     time = (first + np.arange(samples)) * STEP
     start, stop = time[0], time[-1]
-    vm = measure.tone(time, data[:, 0], FREQ, start, stop)
-    iod = measure.tone(time, data[:, 1], FREQ, start, stop)
-    return 1e3 * abs(iod) / abs(vm)
+    return 1e3 * abs(measure.tone(time, iod, FREQ, start, stop)) / abs(measure.tone(time, vm, FREQ, start, stop))
 
 
 def main():

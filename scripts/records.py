@@ -8,7 +8,6 @@ import csv
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -21,11 +20,10 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import model_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model_run import MODEL  # noqa: E402
 
-MODEL      = ROOT / "model" / "bielec_model.sv"
-DRIVER     = ROOT / "benches" / "model_drive.sv"
-CONTROL    = ROOT / "rtl" / "bielec_ctrl.sv"
 RECORDS    = ROOT / "build" / "records"
 IMAGES     = ROOT / "doc" / "img"
 
@@ -150,41 +148,20 @@ class Model:
     """model_drive with the model, built once for one parameter set and STEP."""
 
     def __init__(self, simulator, folder, parameters, step, noise):
-        self.simulator = simulator
         self.folder = folder
         self.step = step
         self.parameters = parameters
         self.runs = 0
-        values = {name: parameters[name] for name in NAMES}
+        settings = {name: parameters[name] for name in NAMES}
         if not noise:
-            values["VN_DENSITY"] = 0.0
-        values["STEP"] = step
-        settings = [(name, f"{value:.17e}") for name, value in values.items()] + [("SEED", str(SEED))]
+            settings["VN_DENSITY"] = 0.0
+        settings["STEP"] = step
+        settings["SEED"] = SEED
 
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / "parameters.txt").write_text("".join(f"{name} = {value}\n" for name, value in settings))
-        sources = [str(MODEL), str(DRIVER), str(CONTROL)]
-        if simulator == "verilator":
-            command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", "model_drive",
-                       "-Mdir", str(folder / "obj")] + [f"-G{name}={value}" for name, value in settings] + sources
-            self.image = [str(folder / "obj" / "Vmodel_drive")]
-        else:
-            image = folder / "model_drive.vvp"
-            command = ["iverilog", "-g2012", "-s", "model_drive", "-o", str(image)] + \
-                      [f"-Pmodel_drive.{name}={value}" for name, value in settings] + sources
-            self.image = ["vvp", "-n", str(image)]
-        for tool in [command[0], self.image[0]]:
-            if "/" not in tool and not shutil.which(tool):
-                raise MeasureError(f"{tool} is not on PATH")
-        log = folder / "build.log"
-        with open(log, "w") as out:
-            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasureError(f"{command[0]} exited with {result.returncode}; see {log}")
-        if simulator == "verilator" and "%Warning" in log.read_text():
-            raise MeasureError(f"verilator warned; see {log}")
+        self.image = model_run.build(folder, settings, simulator)
 
     def record(self, range_name, freq, amplitude, periods):
         """Samples of vm and iod over whole periods, the tone started in its steady state."""
@@ -194,43 +171,14 @@ class Model:
         per_period = round(per_period)
         tone = max(round(SETTLE / self.step), 10)
         first = tone + per_period
-        samples = periods * per_period
 
         self.runs += 1
-        name = f"run{self.runs:03d}"
-        data_file = self.folder / f"{name}.dat"
-        log = self.folder / f"{name}.log"
         arguments = [f"+FREQ={freq:.17e}", f"+AMPLITUDE={amplitude:.17e}",
                      f"+PHASE={start_phase(self.parameters, range_name, freq, self.step):.17e}",
-                     f"+RANGE={RANGES[range_name][0]}", f"+TONE={tone}", f"+FIRST={first}",
-                     f"+SAMPLES={samples}", f"+OUT={data_file.name}"]
-        (self.folder / f"{name}.args").write_text(" ".join(arguments) + "\n")
-        with open(log, "w") as out:
-            result = subprocess.run(self.image + arguments, cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasureError(f"the model run exited with {result.returncode}; see {log}")
-        if "model_drive: done" not in log.read_text():
-            raise MeasureError(f"the model run did not finish; see {log}")
-        counts = measure.read_log_values(log, ["samples_written", "steps_not_ready"])
-        if counts["steps_not_ready"] != 0:
-            raise MeasureError(f"{counts['steps_not_ready']:.0f} steps of the tone found the model not ready "
-                               f"in range {range_name} or its release window open; see {log}")
-        data = read_samples(data_file, samples)
-        if counts["samples_written"] != samples:
-            raise MeasureError(f"{data_file}: {counts['samples_written']:.0f} samples written, {samples} asked")
-        return data[:, 0], data[:, 1], periods
-
-
-def read_samples(path, count):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read the samples ({error})")
-    if data.shape != (count, 2):
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]}, {count} rows of 2 expected")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value out of floating-point range")
-    return data
+                     f"+RANGE={RANGES[range_name][0]}", f"+TONE={tone}", f"+FIRST={first}"]
+        vm, iod = model_run.record(self.folder, self.image, f"run{self.runs:03d}", arguments,
+                                   periods * per_period)
+        return vm, iod, periods
 
 
 def step_for(freq, tau):
