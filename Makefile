@@ -59,19 +59,20 @@ model: build/bielec_ctrl.spice build/bielec_core.gds
 	signoff sim signoff/bielec.toml model --corner tt --samples 0 -j 1 --out build/model
 
 # -----------------------------------------------------------------------------
-# Control logic around the model in Icarus and Verilator
+# Control logic: RTL in Icarus and Verilator, cell netlist in Icarus
 # -----------------------------------------------------------------------------
 
 # writes build/tb; signoff runs the same script in a folder of its own
-rtl:
+rtl: build/bielec_ctrl.spice
 	bash tb/run.sh
 
 # -----------------------------------------------------------------------------
 # Control logic through the stock ORFS flow
 # -----------------------------------------------------------------------------
 
-# writes build/flow; signoff runs the same script in a folder of its own
-flow:
+# writes build/flow; signoff runs the same script in a folder of its own.
+# NUM_CORES may be 1 or 2.
+flow: build/bielec_ctrl.spice
 	bash flow/run.sh
 
 # -----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
-bielec ac: transfer in both ranges, high-pass corner, F to INP
+bielec ac: transfer in both ranges and high-pass corner
 *------------------------------------------------------------------------------
 * ac.sp
-* Transfer in both ranges, high-pass corner, F to INP offset
+* Transfer in both ranges and high-pass corner
 *------------------------------------------------------------------------------
 .param rng=0
 .include $ROOT/spice/bielec.spice
@@ -23,13 +23,13 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 set num_threads=1
 
 * The inputs are held by leakage alone, so the operating point needs gmin
-* stepping with more iterations than the defaults. Where that still fails, the
-* transient operating point runs from power-up until the release window that
-* RDY opens has closed, because a shorter one ends in the cleared state.
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
 option itl1=1000 itl2=1000
-optran 1 1 1 50u 150m 0
+optran 1 1 1 1n 10n 0
 let fstart = 0.01
-let vf = vector(2)
 let gk = vector(2)
 let fh = vector(2)
 let ok = vector(2)
@@ -40,10 +40,12 @@ foreach r 0 1
   reset
 
   * bias ready, switches as RANGE selects, release off
-  * An operating point short of the ready state is solved once more, with the
-  * inputs started from an operating point at a higher gmin.
+  * An operating point short of the ready state is solved again: from the
+  * inputs of an operating point at gmin 1e-11 S, from those of range A, from
+  * first guesses of 0.45 V, 0.5 V and 0.6 V (the inputs sit near 0.43 V at tt
+  * and 0.5 V at slow_cold), and with finer gmin steps.
   let ready = 0
-  foreach attempt 1 2
+  foreach attempt 1 2 3 4 5 6 7
     if ready > 0.5
       break
     end
@@ -58,6 +60,24 @@ foreach r 0 1
       reset
       option gmin=1e-12
     end
+    if ($attempt = 3) & ($r = 1)
+      echo "note: the operating point is not ready; retried from the inputs of range A"
+      alterparam g_inp = $inp_a
+      alterparam g_inn = $inn_a
+      reset
+    end
+    if ($attempt ge 4) & ($attempt le 6)
+      let guess = 0.45 + 0.05*($attempt - 4) + 0.025*($attempt - 4)*($attempt - 5)
+      echo "note: the operating point is not ready; retried from a guess of $&guess V"
+      alterparam g_inp = $&guess
+      alterparam g_inn = $&guess
+      reset
+    end
+    if $attempt = 7
+      echo "note: the operating point is not ready; retried with finer gmin steps"
+      option gminfactor=2
+      reset
+    end
     op
     let vs = v(vdd)
     let rdy = v(xdut.rdy)
@@ -68,13 +88,18 @@ foreach r 0 1
     let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
     let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok
   end
+  if $r = 0
+    let in_a = v(inp)
+    set inp_a = "$&in_a"
+    let in_a = v(inn)
+    set inn_a = "$&in_a"
+  end
   let ok[$r] = ready*(rangeb eq $r)
   echo "rdy_rng{$r}_v = $&rdy"
   echo "soft_rng{$r}_v = $&soft"
   echo "sela_rng{$r}_v = $&sela"
   echo "selb_rng{$r}_v = $&selb"
 
-  let vf[$r] = 1000*max(abs(v(xdut.fp)-v(inp)), abs(v(xdut.fn)-v(inn)))
   ac dec 20 0.01 100k
   let gm = 1000*mag(i(vload))
   set wr_singlescale
@@ -104,13 +129,11 @@ if good > 0.5
   let ratio = gk[1]/gk[0]
   let fhp_a = fh[0]
   let fhp_b = fh[1]
-  let vfi = max(vf[0], vf[1])
   echo "gm_a_ma_v = $&gm_a"
   echo "gm_b_ma_v = $&gm_b"
   echo "ratio_ba = $&ratio"
   echo "fhp_a_hz = $&fhp_a"
   echo "fhp_b_hz = $&fhp_b"
-  echo "vfi_mv = $&vfi"
 else
   echo "note: an operating point is not ready or a measure failed; no figures"
 end

@@ -25,11 +25,12 @@ Xdut inp inn outp outn ibias en range vdd_ip 0 bielec
 set num_threads=1
 
 * The inputs are held by leakage alone, so the operating point needs gmin
-* stepping with more iterations than the defaults. Where that still fails, the
-* transient operating point runs from power-up until the release window that
-* RDY opens has closed, because a shorter one ends in the cleared state.
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
 option itl1=1000 itl2=1000
-optran 1 1 1 50u 150m 0
+optran 1 1 1 1n 10n 0
 
 * bias ready, switches as RANGE selects, release off
 * An operating point short of the ready state is solved once more, with the

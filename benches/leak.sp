@@ -16,8 +16,16 @@ Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 * quiet microphone, leakage into INP or INN alone
 Cm inp m 5p
 Vm m inn 0
-Ilkp 0 inp dc 0
 Ilkn 0 inn dc 0
+
+* At -40 C the inputs settle by a transient, and INP takes its leakage from a
+* schedule: quiet for 2 ts, the stated limit for ts, a step of 20 aA for ts to
+* find R_p, then 0.9 pA ramped in over 300 s. The first level is longer because
+* the inputs settle from the operating point with a time constant of some
+* 5000 s. A step of 0.9 pA stopped the transient on a time step too small.
+.param ts=2e4 ilk_cold=5e-18 ilk_step=20e-18
+Ilkp 0 inp dc 0 pwl(0 0 {2*ts} 0 {2*ts+1} {ilk_cold} {3*ts} {ilk_cold} {3*ts+1} {ilk_step}
++ {4*ts} {ilk_step} {4*ts+300} 0.9p)
 
 Xdut inp inn outp outn ibias en range vdd 0 bielec
 
@@ -28,11 +36,12 @@ Btemp temp_c 0 v=temper
 set num_threads=1
 
 * The inputs are held by leakage alone, so the operating point needs gmin
-* stepping with more iterations than the defaults. Where that still fails, the
-* transient operating point runs from power-up until the release window that
-* RDY opens has closed, because a shorter one ends in the cleared state.
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
 option itl1=1000 itl2=1000
-optran 1 1 1 50u 150m 0
+optran 1 1 1 1n 10n 0
 
 * finer gmin steps once gmin is cut
 option gminfactor=2
@@ -47,7 +56,9 @@ let rdy_v = v(xdut.rdy)
 let soft_v = v(xdut.soft)
 let sela_v = v(xdut.sela)
 let selb_v = v(xdut.selb)
-let ready = (rdy_v gt 0.9*vs)*(sela_v gt 0.9*vs)*(selb_v lt 0.1*vs)*(soft_v lt 0.1)
+let rangeb = v(range) gt vs/2
+let selok = rangeb*(selb_v gt 0.9*vs)*(sela_v lt 0.1*vs) + (1-rangeb)*(sela_v gt 0.9*vs)*(selb_v lt 0.1*vs)
+let ready = (rdy_v gt 0.9*vs)*selok*(soft_v lt 0.1)
 echo "rdy_v = $&rdy_v"
 echo "soft_v = $&soft_v"
 echo "sela_v = $&sela_v"
@@ -55,22 +66,22 @@ echo "selb_v = $&selb_v"
 set good = "$&ready"
 
 * gmin at least a thousand times below the pfets' own conductance, about
-* 1.5e-10 S at 85 C and 4e-13 S at 27 C, then cut tenfold again. At -40 C the
-* pfets conduct about 1e-17 S and no operating point of the amplifier converges
-* with gmin below 1e-14 S, so no figure is printed there. The stated port
-* limit is 4 fA at 27 C and 1.5 pA at 85 C.
+* 1.5e-10 S at 85 C and 4e-13 S at 27 C, then cut tenfold again. The stated
+* port limit is 4 fA at 27 C and 1.5 pA at 85 C. At -40 C the pfets conduct
+* about 1e-17 S, no operating point converges that far below it, and the
+* inputs are settled by a transient instead (below).
 let tc = v(temp_c)
-let gmin0 = 0
-let limit = 0
+let gmin0 = 1e-16
+let limit = 4f
 let factor = 2
-if tc gt 0
-  let gmin0 = 1e-16
-  let limit = 4f
-end
 if tc gt 60
   let gmin0 = 1e-14
   let limit = 1.5p
   let factor = 1.5
+end
+set cold = 0
+if tc lt 0
+  set cold = 1
 end
 set gmin0 = "$&gmin0"
 set limit = "$&limit"
@@ -78,14 +89,24 @@ set factor = "$&factor"
 let gmin1 = $gmin0/10
 set gmin1 = "$&gmin1"
 option gminfactor=$factor
-if $gmin0 = 0
-  set good = 0
-  echo "note: no gmin at -40 C is both a thousand times below the pfets' conductance and convergent"
+
+* ------------------------------------------------------------ F to INP --
+
+* quiet inputs at the first gmin, both sides, in the range that RANGE selects
+if ($good = 1) & ($cold = 0)
+  option gmin=$gmin0
+  alter @ilkp[dc] = 0
+  alter @ilkn[dc] = 0
+  op
+  let ok = (v(xdut.rdy) gt 0.9*v(vdd))*$good
+  set good = "$&ok"
+  let vfi = 1000*max(abs(v(inp) - v(xdut.fp)), abs(v(inn) - v(xdut.fn)))
+  set vfi = "$&vfi"
 end
 
 * ------------------------------------------------------------- search --
 
-if $good = 1
+if ($good = 1) & ($cold = 0)
   foreach k 0 1
     if $k = 0
       set g = $gmin0
@@ -192,7 +213,7 @@ end
 
 * ------------------------------------------------- stated limit, 0.9 pA --
 
-if $good = 1
+if ($good = 1) & ($cold = 0)
   option gmin=$gmin0
   alter @ilkp[dc] = $limit
   op
@@ -210,9 +231,75 @@ if $good = 1
   set vfi09 = "$&vfi09"
 end
 
+* ------------------------------------------------------- -40 C settle --
+
+* ngspice keeps the gmin that a transient starts with, even when the option is
+* changed at a stop before resuming, and neither an operating point nor a
+* transient starts at -40 C with gmin below 1e-16 S. The settle therefore runs
+* twice from its own operating point, at 1e-15 S and at 1e-16 S, and the
+* figures come from the second. Every level is read just before it ends.
+if ($good = 1) & ($cold = 1)
+  let ts = 2e4
+  let t_end = 4*ts + 1000
+  let t_q = 2*ts - 100
+  let t_s = 3*ts - 100
+  let t_r = 4*ts - 100
+  set t_end = "$&t_end"
+  set t_q = "$&t_q"
+  set t_s = "$&t_s"
+  set t_r = "$&t_r"
+  option method=gear
+  foreach g 1e-15 1e-16
+    option gmin=$g
+    op
+    let ok = (v(xdut.rdy) gt 0.9*v(vdd))*(v(xdut.soft) lt 0.1)*$good
+    set good = "$&ok"
+    tran 1 $t_end 0 2e3
+
+    * the run must end ready, with the release channels off
+    let n = length(time) - 1
+    let ok = (time[n] gt 0.99*$t_end)*(v(xdut.rdy)[n] gt 0.9*v(vdd)[n])*(v(xdut.soft)[n] lt 0.1)*$good
+    set good = "$&ok"
+
+    let vfip = v(inp) - v(xdut.fp)
+    let vfin = v(inn) - v(xdut.fn)
+    let load = i(vload)
+    meas tran vp_q find vfip at=$t_q
+    meas tran vn_q find vfin at=$t_q
+    meas tran io_q find load at=$t_q
+    meas tran io_s find load at=$t_s
+    meas tran vp_r find vfip at=$t_r
+    let rp = (vp_r - vp_q)/20e-18
+    let ok = (rp gt 0)*$good
+    set good = "$&ok"
+    let vfi_g = 1000*max(abs(vp_q), abs(vn_q))
+    let ios_g = 1e6*io_s
+    let iq_g = 1e6*io_q
+    let ios09_g = 1e6*load[n]
+    let vfi09_g = 1000*vfip[n]
+    if $g = 1e-15
+      set rp_a = "$&rp"
+      set ios_a = "$&ios_g"
+    else
+      set rp_p0 = "$&rp"
+      set ios = "$&ios_g"
+      set vfi = "$&vfi_g"
+      set ios09 = "$&ios09_g"
+      set vfi09 = "$&vfi09_g"
+    end
+    echo "note: -40 C settle at gmin $g S: quiet load current $&iq_g uA, F to INP $&vp_q V and $&vn_q V, R_p $&rp Ohm from a 20 aA step"
+  end
+end
+if ($good = 1) & ($cold = 1)
+  let shift = 100*max(abs($ios/$ios_a - 1), abs($rp_p0/$rp_a - 1))
+  set shift = "$&shift"
+  set limit = 5e-18
+  echo "note: -40 C settle, the stated port limit is 5 aA into INP"
+end
+
 * -------------------------------------------------------------- figures --
 
-if $good = 1
+if ($good = 1) & ($cold = 0)
   let rp_p = $rp_p0/1e9
   let rp_n = $rp_n0/1e9
   let ileak_max = 1e15*$lim_0
@@ -226,7 +313,27 @@ if $good = 1
   echo "ios_ua = $ios"
   echo "ios_09pa_ua = $ios09"
   echo "vfi_09pa_mv = $vfi09"
-else
+  echo "vfi_mv = $vfi"
+end
+* At -40 C the figures count only where the tenfold cut of gmin moves them by
+* 5% or less; the shift itself is always printed.
+if ($good = 1) & ($cold = 1)
+  echo "gmin_shift_pct = $shift"
+  let valid = $shift le 5
+  if valid
+    let rp_p = $rp_p0/1e9
+    let stated = 1e15*$limit
+    echo "rp_p_gohm = $&rp_p"
+    echo "ileak_stated_fa = $&stated"
+    echo "ios_ua = $ios"
+    echo "ios_09pa_ua = $ios09"
+    echo "vfi_09pa_mv = $vfi09"
+    echo "vfi_mv = $vfi"
+  else
+    echo "note: the -40 C figures move by $shift % between gmin 1e-15 S and 1e-16 S, so they are gmin's; none is printed"
+  end
+end
+if $good = 0
   echo "note: not ready, or a leakage figure could not be found free of gmin; no figure"
 end
 .endc

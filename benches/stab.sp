@@ -5,10 +5,22 @@ bielec stab: loop gains by balanced Tian probes
 *------------------------------------------------------------------------------
 .param rng=0 mode=1 dm=1 cmo=0
 .include $ROOT/spice/bielec.spice
-.include $ROOT/benches/harness.spice
 
-* first guesses for the inputs, F and X of both copies
-.nodeset v(inp2)={g_inp} v(inn2)={g_inn} v(fp)={g_inp} v(fn)={g_inn} v(xp)={g_inp} v(xn)={g_inn}
+* The bench harness, less its nodesets on the top netlist's inner nodes, which
+* this circuit does not have: supply through 1 Ohm, the reference current
+* through its source impedance, and the next stage, noiseless.
+.param ripple=0 ramp=0
+Vsup vsup 0 dc {vdd} ac {ripple} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+Rsup vsup vdd 1
+Iref 0 ibias 1u
+Rref ibias 0 100meg noisy=0
+Cref ibias 0 1p
+Rl outn nl 10k noisy=0
+Vload nl outp 0
+Clp outp 0 0.5p
+Cln outn 0 0.5p
+.param g_inp=0.4 g_inn=0.4
+.nodeset v(inp)={g_inp} v(inn)={g_inn}
 
 * EN high and RANGE from kit inverters
 Ven en_n 0 0
@@ -20,7 +32,11 @@ Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
 Cm inp m 5p
 Vm m inn dc 0 ac {mode==0 ? 1 : 0}
 
-* the blocks exactly as in bielec, with F and VCMFB broken by the probes
+.param stab_probed_begin=0
+* The blocks exactly as in bielec, with F and VCMFB broken by balanced Tian
+* probes (zero at DC, the driving side is fd* and vcm). Mode 1 injects voltage,
+* mode 2 current, and dm sets the sign on the N side.
+.nodeset v(fp)={g_inp} v(fn)={g_inn} v(xp)={g_inp} v(xn)={g_inn} v(fdp)={g_inp} v(fdn)={g_inn}
 xctrl   en range rdy ack ben sela selb req vdd 0 bielec_ctrl
 xbias   ibias ben req pb nb vref rdy ack soft vdd 0 bielec_bias
 xcore   inp inn d1p d1n fp fn xp xn sela selb vdd 0 bielec_core
@@ -28,57 +44,49 @@ xinbias inp inn fp fn xp xn pb soft vdd 0 bielec_inbias
 xstage2 d1p d1n gp gn pb nb vdd 0 bielec_stage2
 xout    gp gn fdp fdn outp outn pb vcd vdd 0 bielec_out
 xcmfb   outp outn vref pb vcm vdd 0 bielec_cmfb
-
-* the top netlist on its own supply current, mic and load, for comparison
-Cm2 inp2 m2 5p
-Vm2 m2 inn2 dc 0 ac {mode==0 ? 1 : 0}
-Iref2 0 ibias2 1u
-Rref2 ibias2 0 100meg noisy=0
-Cref2 ibias2 0 1p
-Rl2 outn2 nl2 10k noisy=0
-Vload2 nl2 outp2 0
-Clp2 outp2 0 0.5p
-Cln2 outn2 0 0.5p
-Xdut inp2 inn2 outp2 outn2 ibias2 en range vdd 0 bielec
-
-* Tian probes: zero at DC; the driving side is fd* and vcm.
-* mode 1 injects voltage, mode 2 current; dm sets the sign on the N side.
 Vtp fdp fp  dc 0 ac {mode==1 ? 1-cmo : 0}
 Itp 0   fdp dc 0 ac {mode==2 ? 1-cmo : 0}
 Vtn fdn fn  dc 0 ac {mode==1 ? (1-cmo)*(1-2*dm) : 0}
 Itn 0   fdn dc 0 ac {mode==2 ? (1-cmo)*(1-2*dm) : 0}
 Vto vcm vcd dc 0 ac {mode==1 ? cmo : 0}
 Ito 0   vcm dc 0 ac {mode==2 ? cmo : 0}
+.param stab_probed_end=0
+
+* The top netlist for the closed-loop comparison is solved at the end as a
+* circuit of its own, which scripts/stab_top.awk writes from this deck with
+* the top netlist in place of the probed copy between the two marker
+* parameters. With both amplifiers in one matrix, gmin stepping failed in
+* range B at tt for one or the other, though each alone converges.
 
 .control
 set num_threads=1
 
 * The inputs are held by leakage alone, so the operating point needs gmin
-* stepping with more iterations than the defaults. Where that still fails, the
-* transient operating point runs from power-up until the release window that
-* RDY opens has closed, because a shorter one ends in the cleared state.
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
 option itl1=1000 itl2=1000
-optran 1 1 1 50u 150m 0
+optran 1 1 1 1n 10n 0
 let pmv = vector(3)
 let fuv = vector(3)
 let t1kv = vector(3)
 let gmv = vector(3)
 set allready = 1
 
-* closed-loop transfer with the probes in place
+* closed-loop transfer of the probed copy from a ready operating point: the
+* plain nodesets, the inputs of an operating point at gmin 1e-11 S, first
+* guesses of 0.5 V and 0.6 V (the inputs sit near 0.5 V at slow_cold), and
+* finer gmin steps
 alterparam mode=0
 reset
-
-* bias ready, switches as RANGE selects, release off, in both copies
-* An operating point short of the ready state is solved once more, with the
-* inputs started from an operating point at a higher gmin.
 let ready = 0
-foreach attempt 1 2
+foreach attempt 1 2 3 4 5
   if ready > 0.5
     break
   end
   if $attempt = 2
-    echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+    echo "note: not ready; retried from a guess at gmin 1e-11"
     option gmin=1e-11
     op
     let guess_p = v(inp)
@@ -88,6 +96,18 @@ foreach attempt 1 2
     reset
     option gmin=1e-12
   end
+  if ($attempt = 3) | ($attempt = 4)
+    let guess = 0.1*($attempt + 2)
+    echo "note: not ready; retried from a guess of $&guess V"
+    alterparam g_inp = $&guess
+    alterparam g_inn = $&guess
+    reset
+  end
+  if $attempt = 5
+    echo "note: not ready; retried with finer gmin steps"
+    option gminfactor=2
+    reset
+  end
   op
   let vs = v(vdd)
   let rangeb = v(range) gt vs/2
@@ -96,22 +116,19 @@ foreach attempt 1 2
   let sela = v(sela)
   let selb = v(selb)
   let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
-  let selok2 = rangeb*(v(xdut.selb) gt 0.9*vs)*(v(xdut.sela) lt 0.1*vs) + (1-rangeb)*(v(xdut.sela) gt 0.9*vs)*(v(xdut.selb) lt 0.1*vs)
-  let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok*(v(xdut.rdy) gt 0.9*vs)*(v(xdut.soft) lt 0.1)*selok2
+  let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok
 end
 echo "rdy_v = $&rdy"
 echo "soft_v = $&soft"
 echo "sela_v = $&sela"
 echo "selb_v = $&selb"
+set range_b = "$&rangeb"
 if ready < 0.5
   set allready = 0
 end
-
 ac lin 1 1k 1k
 let gmcl = 1000*mag(i(vload))
-let gmtop = 1000*mag(i(vload2))
-let clerr = 100*(gmcl/gmtop - 1)
-set closedrun = $curplot
+set gmcl = "$&gmcl"
 
 * loops: 0 differential, 1 input CM, 2 output CM
 foreach k 0 1 2
@@ -152,8 +169,7 @@ foreach k 0 1 2
       let vs = v(vdd)
       let rangeb = v(range) gt vs/2
       let selok = rangeb*(v(selb) gt 0.9*vs)*(v(sela) lt 0.1*vs) + (1-rangeb)*(v(sela) gt 0.9*vs)*(v(selb) lt 0.1*vs)
-      let selok2 = rangeb*(v(xdut.selb) gt 0.9*vs)*(v(xdut.sela) lt 0.1*vs) + (1-rangeb)*(v(xdut.sela) gt 0.9*vs)*(v(xdut.selb) lt 0.1*vs)
-      let ready = (v(rdy) gt 0.9*vs)*(v(soft) lt 0.1)*selok*(v(xdut.rdy) gt 0.9*vs)*(v(xdut.soft) lt 0.1)*selok2
+      let ready = (v(rdy) gt 0.9*vs)*(v(soft) lt 0.1)*selok
     end
     if ready < 0.5
       set allready = 0
@@ -192,6 +208,59 @@ foreach k 0 1 2
   let gmv[$k] = -t180
 end
 
+* the top netlist, solved alone, from the same ladder of first guesses
+shell awk -f $ROOT/scripts/stab_top.awk run.sp
+source top.cir
+
+* the new circuit reads its range from the deck's default, so it is set again
+alterparam mode=0
+alterparam rng=$range_b
+reset
+let ready = 0
+foreach attempt 1 2 3 4 5
+  if ready > 0.5
+    break
+  end
+  if $attempt = 2
+    echo "note: top netlist not ready; retried from a guess at gmin 1e-11"
+    option gmin=1e-11
+    op
+    let guess_p = v(inp)
+    let guess_n = v(inn)
+    alterparam g_inp = $&guess_p
+    alterparam g_inn = $&guess_n
+    reset
+    option gmin=1e-12
+  end
+  if ($attempt = 3) | ($attempt = 4)
+    let guess = 0.1*($attempt + 2)
+    echo "note: top netlist not ready; retried from a guess of $&guess V"
+    alterparam g_inp = $&guess
+    alterparam g_inn = $&guess
+    reset
+  end
+  if $attempt = 5
+    echo "note: top netlist not ready; retried with finer gmin steps"
+    option gminfactor=2
+    reset
+  end
+  op
+  let vs = v(vdd)
+  let rangeb = v(range) gt vs/2
+  let selok = rangeb*(v(xdut.selb) gt 0.9*vs)*(v(xdut.sela) lt 0.1*vs) + (1-rangeb)*(v(xdut.sela) gt 0.9*vs)*(v(xdut.selb) lt 0.1*vs)
+  let ready = (v(xdut.rdy) gt 0.9*vs)*(v(xdut.soft) lt 0.1)*selok
+end
+let rdy = v(xdut.rdy)
+let soft = v(xdut.soft)
+echo "note: RDY and SOFT of the top netlist: $&rdy V and $&soft V"
+if ready < 0.5
+  echo "note: the top netlist's operating point is not ready"
+  set allready = 0
+end
+ac lin 1 1k 1k
+let gmtop = 1000*mag(i(vload))
+let clerr = 100*($gmcl/gmtop - 1)
+
 if $allready = 0
   echo "note: an operating point is not ready or a loop has no unity gain; no figures"
 else
@@ -207,9 +276,7 @@ else
   let gmarg_dm = gmv[0]
   let gmarg_cmi = gmv[1]
   let gmarg_cmo = gmv[2]
-  let gmcl = {$closedrun}.gmcl
-  let clerr = {$closedrun}.clerr
-  echo "gm_cl_ma_v = $&gmcl"
+  echo "gm_cl_ma_v = $gmcl"
   echo "cl_err_pct = $&clerr"
   echo "pm_dm_deg = $&pm_dm"
   echo "fu_dm_hz = $&fu_dm"

@@ -23,11 +23,12 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 set num_threads=1
 
 * The inputs are held by leakage alone, so the operating point needs gmin
-* stepping with more iterations than the defaults. Where that still fails, the
-* transient operating point runs from power-up until the release window that
-* RDY opens has closed, because a shorter one ends in the cleared state.
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
 option itl1=1000 itl2=1000
-optran 1 1 1 50u 150m 0
+optran 1 1 1 1n 10n 0
 set wr_singlescale
 set wr_vecnames
 
@@ -78,9 +79,12 @@ else
 end
 
 * power-up from zero
+* Steps of 2 us at the RDY edge put a false step of up to 13 mV on F less INP,
+* which the release window then drains for milliseconds, so the whole run
+* steps at 0.2 us.
 alterparam ramp=1
 reset
-tran 1u 6m 0 2u
+tran 0.2u 6m 0 0.2u
 let supply = v(vdd)
 let vcm = (v(outp)+v(outn))/2
 let vin = (v(inp)+v(inn))/2

@@ -116,7 +116,9 @@ The figures of this datasheet are simulated at the three corners below.
 4. Electrical characteristics
 =============================
 
-Every figure in this section comes from ``signoff run signoff/bielec.toml``. Each bench simulates
+Every figure in this section comes from ``signoff run signoff/bielec.toml`` on commit d8dfdcf, except
+the stability rows at slow_cold, which come from a rerun of bench stab after the fix that section 11
+lists. Each bench simulates
 the amplifier with the core extracted from its layout and the other blocks from their netlists, with
 the control logic as its synthesised netlist. The sign-off tool reports the rows as met on the
 schematic, because only the core has a layout. A row with several cases (range, tone, pulse width)
@@ -137,29 +139,29 @@ sections 7 and 8. The table below holds the rows judged at every corner.
    * - Range A transfer at 1 kHz (transfer_a)
      - 0.10125 to 0.16875 mA/V
      - 0.1290
-     - 0.1046
-     - 0.1642
+     - 0.1047
+     - 0.1644
      - mA/V
      - ac
    * - Range B transfer at 1 kHz
      -
-     - 0.06497
-     - 0.05266
-     - 0.08279
+     - 0.06498
+     - 0.05271
+     - 0.08286
      - mA/V
      - ac
    * - Range ratio B over A (ratio)
      - 0.49 to 0.51
      - 0.5037
      - 0.5036
-     - 0.5042
+     - 0.5041
      -
      - ac
    * - Input noise, 100 Hz to 10 kHz, range A (noise_a)
      - at most 15 uV rms
-     - 5.906
-     - 6.432
-     - 5.722
+     - 5.916
+     - 6.436
+     - 5.621
      - uV rms
      - noise
    * - High-pass corner, range A (fhp)
@@ -178,74 +180,102 @@ sections 7 and 8. The table below holds the rows judged at every corner.
      - ac
    * - Phase margin, differential loop, worse range (pm_dm)
      - at least 45 deg
-     - 86.46
-     - 86.20
-     - 87.17
+     - 86.36
+     - 86.08
+     - 86.56
      - deg
      - stab
    * - Phase margin, input CM loop, worse range (pm_cmi)
      - at least 45 deg
-     - 90.56
-     - 96.12
-     - 86.48
+     - 90.19
+     - 95.80
+     - 84.54
      - deg
      - stab
    * - Phase margin, output CM loop, worse range (pm_cmo)
      - at least 45 deg
-     - 72.78
-     - 74.73
-     - 73.07
+     - 75.14
+     - 75.70
+     - 80.72
      - deg
      - stab
    * - Closed loop of the stability bench against the top netlist, worse range (stab_closed_loop)
      - within 0.5%
-     - -8.2e-7
-     - 8.0e-7
-     - 0.0231
+     - 0.0034
+     - -0.00023
+     - 0.00009
      - %
      - stab
    * - Start-up, worse range (startup)
      - at most 5 ms
-     - 0.1185
-     - 0.000915
-     - 0.000962
+     - 0.1150
+     - 0.1110
+     - 0.1170
      - ms
      - startup
    * - THD at full scale, worse range (thd_stretch)
      - at most 1% (stretch)
-     - 0.00968
-     - 0.00996
-     - 0.0195
+     - 0.0100
+     - 0.0096
+     - 0.0192
      - %
      - thd
    * - Lowest V_DS of Mo1 and Mo2 at full scale, range A
      -
-     - 372.0
-     - 452.9
-     - 298.7
+     - 371.9
+     - 453.2
+     - 299.1
      - mV
      - thd
    * - Ratio after a live range change (func_corners)
      - 0.49 to 0.51
      - 0.5068
-     - 0.5072
-     - 0.5078
+     - 0.5073
+     - 0.5075
      -
      - func
-   * - Largest F to INP difference (vfi)
+   * - Largest F to INP difference, gmin cut, both ranges (vfi, vfi_cold)
      - within 10 mV
-     - 0.000146
-     - 0.000786
-     - 0.0000398
+     - 0.0240
+     - open
+     - 0.00016
      - mV
-     - ac
+     - leak
    * - Ring driven at three times full scale, worse range (overrange_ring)
      - at most 0.2 uA
-     - 0.0591
-     - 0.0827
-     - 0.0282
+     - 0.0584
+     - 0.0772
+     - 0.0308
      - uA
      - overrange
+   * - PB above VSS (headroom_pb)
+     - at least 200 mV
+     - 477.3
+     - 215.5
+     - 733.4
+     - mV
+     - headroom
+   * - NB below VDD (headroom_nb)
+     - at least 200 mV
+     - 983.9
+     - 767.0
+     - 1199
+     - mV
+     - headroom
+   * - Smallest V_DS less V_DSAT of a named current source (headroom_margin)
+     - at least 100 mV
+     - 294.2
+     - 172.1
+     - 160.7
+     - mV
+     - headroom
+   * - Supply rejection at 1 kHz, nominal (psrr_corners)
+     - at least 46 dB
+     -
+     - 98.00
+     - 98.38
+     - dB
+     - psrr
 
 The high-pass corners at tt and slow_cold are set by ngspice's gmin of 1e-12 S on the junctions at
 INP and X, so they are upper bounds. With gmin cut, the model bench finds R_P of 3180 GOhm at tt and
@@ -264,11 +294,11 @@ The rows judged at tt alone are listed below (same run, amplifier with the extra
      - Bench
    * - Supply current, enabled (idd)
      - at most 180 uA
-     - 111.7 uA
+     - 112.1 uA
      - idd
    * - Input noise, stretch goal (noise_stretch)
      - at most 8 uV rms
-     - 5.906 uV rms
+     - 5.916 uV rms
      - noise
    * - Range A transfer in a transient with the logic acting (func_typ)
      - 0.1215 to 0.1485 mA/V
@@ -276,15 +306,15 @@ The rows judged at tt alone are listed below (same run, amplifier with the extra
      - func
    * - Supply rejection at 1 kHz, worst of 30 seeds (psrr)
      - at least 46 dB
-     - 83.11 dB
+     - 79.10 dB
      - psrr
    * - Offset, mean plus and minus 3 sigma of 30 seeds (offset)
      - within 1 uA
-     - -0.322 to +0.365 uA
+     - -0.275 to +0.249 uA
      - offset
    * - Range ratio, 30 seeds (ratio_mismatch)
      - 0.49 to 0.51
-     - 0.5036 to 0.5037
+     - 0.5036 to 0.5037 over 29 seeds, open (section 11)
      - ac
 
 The input leakage rows are listed below (same run, amplifier with the extracted core, gmin cut as in
@@ -302,30 +332,31 @@ section 2). No figure is made at slow_cold (section 11).
      - Unit
    * - Output with the stated port leakage into INP alone (leak_port, leak_port_cold)
      - within 1
-     - 0.634
-     - not measured
-     - 0.688
+     - 0.633
+     - open
+     - 0.689
      - uA
    * - Change of the figures with gmin cut tenfold again (leak_gmin, leak_gmin_cold)
      - at most 5
-     - 0.828
-     - not measured
-     - 0.0547
+     - 0.777
+     - 957, open
+     - 0.0557
      - %
    * - R_p of the INP side (leak_rp, leak_rp_cold)
      - at least 6
-     - 3104
-     - not measured
+     - 3077
+     - open
      - 7.96
      - GOhm
    * - Output with 0.9 pA into INP alone (leak_offset)
      - within 1
      - 9.30, missed
-     - not measured
-     - 0.419
+     - open
+     - 0.42
      - uA
 
-R1 is about 19.6 kOhm at tt, where the specification gives 18.5 kOhm. Its length of 80.5 um was
+R1 is 19.10 kOhm at tt (model bench, block run of the feedback network), where the specification gives
+18.5 kOhm. Its length of 80.5 um was
 centred on the extracted core so that the transfer window holds at every corner with Ct at 4.00 pF.
 
 5. Mode changes and the release window
@@ -336,15 +367,19 @@ opens a switch under sound, Ct keeps the tone's value at that instant, and a cha
 part of the signal in the same way. The leakage pfets alone would drain that charge over seconds at
 27 C. A release window therefore follows every such event.
 
-The control logic holds a request REQ. It is set by RDY rising or by any change of SELA or SELB,
-however short the RANGE pulse that caused it, and it is cleared only by the timer's ACK. It is reset
-while EN is low. While REQ is high the timer in the bias block is reset to its on level. A charge
-current of about 0.1 nA (80 to 125 pA over the corners) then ramps a MIM capacitor of about 29 pF
-towards VDD. The timer device turns the ramp into a current that falls as its square, and a replica
-sets SOFT so that each release channel carries a fixed share of that current. The channels'
-conductance thus falls smoothly over tens of ms, and SOFT is then driven to VSS, where the channels
-are off. A change during an open window restarts it. ACK is given only when the timer is back within
-a few mV of its on level, so a change early in a window is never lost.
+The control logic and the release timer in the bias block form a four-phase handshake. The logic
+sets the request REQ on RDY rising or on any change of SELA or SELB, however short the RANGE pulse
+that caused it, and only while ACK is low. While REQ is high the timer is reset to its on level. Once
+it is within 90% of that level, ACK rises to VDD through a comparator with hysteresis. On the level
+of ACK the logic's seen latches take the switch state and REQ falls. ACK is held until REQ has stayed
+low for 7 to 10 us, and the seen latches are open for all of that time, so a change that arrives
+while ACK is high is taken into the window that follows. When ACK falls, a charge current of about
+0.1 nA (80 to 125 pA over the corners) ramps a MIM capacitor of about 29 pF towards VDD. The timer
+device turns the ramp into a current that falls as its square, and a replica sets SOFT so that each
+release channel carries a fixed share of that current. The channels' conductance thus falls smoothly
+over tens of ms, and SOFT is then driven to VSS, where the channels are off. A change during an open
+window starts a new handshake and so restarts the window. Every latch of the logic is held reset
+while EN or RDY is low, so a supply ramp with EN tied high starts from the cleared state.
 
 The release channels join each input to F and to X, so range A and range B drain alike. The rows
 below give the mean load current under the range's full-scale tone 20 ms after the change and again
@@ -406,11 +441,15 @@ after the window has closed (same run, amplifier with the extracted core).
 In bench toneon, where power comes up at 0 and EN rises at 0.2 ms, SOFT rises at 0.29 to 0.33 ms and
 is driven off at 88.3 ms at tt, 105.5 ms at slow_cold and 71.0 to 71.4 ms at fast_hot.
 
-The window's length and restart are measured by bench window, which runs the bias block and the
-control logic alone from their netlists (schematic, same run). The window runs from the last change
-(RDY rising, or RANGE changed 1 ms or 3 ms after power-up) until SOFT is driven off. The restart
-figure is the distance of the timer from its on level at the acknowledge. The table below gives the
-worst of the three change times at each corner.
+The handshake and the window are measured by bench window, which runs the bias block and the control
+logic alone from their netlists (schematic), with PB, NB and SOFT loaded as the amplifier loads them
+and steps of a few ns over every edge of REQ, ACK, SELA, SELB and EN. Its eight cases are RDY rising
+alone, RANGE from A to B at 1 ms or 3 ms, A to B at 1 ms and back at 3 ms, A to B while ACK is high,
+EN low for 200 us from a time while REQ or ACK is high, and a supply ramp of 1 ms with EN tied high.
+The window runs from the last change until SOFT is driven off, and the restart figure is the distance
+of the timer from its on level when ACK falls. Timing figures are printed only from runs whose
+handshake was clean. The table below gives the worst case at each corner from the sign-off run of
+section 4, made with the acknowledge comparator at 90% of the timer's on level.
 
 .. list-table::
    :header-rows: 1
@@ -424,22 +463,54 @@ worst of the three change times at each corner.
      - Unit
    * - Release window from the last change (window_length)
      - at least 50
-     - 85.10
-     - 102.8
-     - 69.84
+     - 84.49
+     - 101.96
+     - 69.44
      - ms
    * - Timer at the acknowledge (window_restart)
      - at most 10
-     - 2.009
-     - 1.146
-     - 1.443
+     - 1.91
+     - 1.23
+     - 2.71
      - mV
    * - Window after RDY, mean less 3 sigma of 30 seeds (window_mismatch)
      - at least 50
      -
      -
-     - 61.91
+     - 64.31
      - ms
+   * - Falls of REQ less the requests, eight cases (window_requests)
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - Lowest ACK peak (window_ack_peak)
+     - at least 90
+     - 100.2
+     - 100.3
+     - 100.2
+     - % of VDD
+   * - Shortest time of ACK above 0.9 VDD (window_ack_high)
+     - at least 1
+     - 8.15
+     - 9.91
+     - 7.11
+     - us
+   * - Latch output from its rail at the end (window_latch)
+     - at most 10
+     - 4.5e-7
+     - 5.7e-7
+     - 4.9e-6
+     - % of VDD
+
+In that run 15 of the 30 mismatch seeds at slow_cold never raised ACK, because the timer's copies
+stayed short of 90% of the on level. The comparator now trips at 80% (bielec design failures,
+section 46). With it, the 30 seeds at slow_cold (case 1) acknowledged every request, with ACK
+peaking at 100.0% of VDD or more, above 0.9 VDD for at least 9.70 us, and the timer within 1.4 mV of
+its on level. Runs of the eight cases and the whole window at tt and fast_hot with the 80% comparator were
+clean, with windows of 85.52 and 69.90 ms and the timer within 4.4 mV and 5.9 mV of its on level. The 30 seeds at fast_hot, which share the runs of window_mismatch, were clean in
+the sign-off run, with ACK above 0.9 VDD for at least 6.82 us.
 
 6. Overload
 ===========
@@ -624,18 +695,20 @@ one-second record at tt, 5.96 uV, agrees with the bench's 5.97 uV within the rec
 
 The control logic (rtl/bielec_ctrl.sv) has no clock. It decodes the range switches as
 SELA = !RDY | !RANGE and SELB = !RDY | RANGE, passes EN to the bias block, and holds the release
-request REQ. REQ is set by RDY rising or by any change of SELA or SELB, and it is cleared only when
-ACK arrives and the latched switch state has caught up. It is reset while EN is low. The logic is
-synthesised by Yosys to sky130_fd_sc_hd cells, three of them dlrtp_1 latches placed in the source.
+request REQ of the handshake in section 5. The logic is synthesised by Yosys to sky130_fd_sc_hd
+cells, three of them dlrtp_1 latches placed in the source, and ngspice simulates that netlist.
 
-Bench rtl runs a self-checking testbench of the model with its control logic under Icarus Verilog
-and Verilator, and a reset test under Icarus Verilog. The testbench drives power-up in each range,
-live RANGE changes both ways, RANGE pulses of 100 ns and 1 us, a change inside an open window and
-one while ACK is high, a burst of 41 RANGE edges, and EN dropped while running. About 267,000 checks
-cover the switch states, the request and its acknowledge, the window's length, the transfer in each
-range against the model's own equations within 0.1%, and the mean output after each change. The
-stand-in's delays were measured on the schematic at tt with the deck of bench window, and are listed
-below.
+Bench rtl runs two self-checking testbenches and a reset test. The model's testbench drives power-up
+in each range, live RANGE changes both ways, RANGE pulses of 100 ns and 1 us, a change inside an open
+window and one while ACK is high, a burst of RANGE edges, and EN dropped while REQ and while ACK is
+high, with about 456,500 checks of the switch states, the handshake, the window's length, the
+transfer in each range against the model's own equations within 0.1%, and the mean output after each
+change. The logic's own testbench drives bielec_ctrl against the handshake as specified, in directed
+scenes and 20,000 random steps from each of five fixed seeds, with about 117,000 checks a seed and
+unknowns counted on every output and latch at every step. Both run on the RTL under Icarus Verilog
+and Verilator and on the synthesised netlist over the kit's functional cell models under Icarus
+Verilog, each simulator from preset latch states of its own. The stand-in's delays are the window
+bench's figures at tt (schematic, acknowledge comparator at 80%), listed below.
 
 .. list-table::
    :header-rows: 1
@@ -643,29 +716,34 @@ below.
 
    * - Delay
      - Value
-     - Measured from
+     - Window bench figure
    * - EN rising to RDY (T_READY)
-     - 122.3 us
-     - EN at 0.2 ms
+     - 114.8 us
+     - ready_us
    * - REQ rising to ACK, timer at rest (T_RESET)
-     - 627.5 us
-     - EN at 0.2 ms
+     - 577.2 us
+     - reset_us
    * - REQ rising to ACK, timer at its on level (T_ACK_ON)
-     - 65.0 us
-     - RANGE changed 1 ms after power-up
-   * - Release window after REQ falls (T_WINDOW)
-     - 87.40 ms
-     - deck as run
+     - 53.2 us
+     - ack_on_us, RANGE changed 1 ms after power-up
+   * - REQ falling to ACK falling (T_ACK_OFF)
+     - 8.17 us
+     - ack_off_us
+   * - ACK falling to SOFT off (T_WINDOW)
+     - 84.93 ms
+     - window_ms less reset_us and ack_off_us
    * - One release channel at the on level (G_RELEASE)
      - 1.56 nS
-     - DC sweep of one channel
+     - DC sweep of one channel, not the window bench
 
 The control logic is placed and routed by the kit's stock OpenROAD flow on sky130hd (bench flow,
 flow/run.sh) on a die of 60 um by 60 um. Its SDC times every port against a 100 ns virtual clock
 with 20 ns of input and output delay and a 5% derate, at the slow corner (ss, 1.60 V, -40 C) and the
-fast corner (ff, 1.95 V, -40 C) of the cell library. Four endpoints are timed, the outputs BEN,
-SELA, SELB and REQ. The latches' data and enable paths are not timed, because their enables are
-not clocks. The results of both benches are listed below (same run).
+fast corner (ff, 1.95 V, -40 C) of the cell library. The flow script fails unless the timed
+endpoints are exactly BEN, REQ, SELA and SELB. The latches' data and enable paths are not timed,
+because their enables are not clocks. Bench flow then proves the routed netlist equivalent in Yosys
+to the netlist that ngspice simulates, with the kit latches as matched black boxes.
+The results of both benches are listed below (same run).
 
 .. list-table::
    :header-rows: 1
@@ -680,7 +758,10 @@ not clocks. The results of both benches are listed below (same run).
    * - Failed checks under Verilator (rtl_verilator)
      - none
      - 0
-   * - Unknown outputs after the reset test (rtl_reset)
+   * - Failed checks on the synthesised netlist under Icarus Verilog (rtl_netlist)
+     - none
+     - 0
+   * - Unknown outputs and latches in the reset test, RTL and netlist (rtl_reset)
      - none
      - 0
    * - Routing DRC and antenna violations (flow_violations)
@@ -688,10 +769,13 @@ not clocks. The results of both benches are listed below (same run).
      - 0
    * - Worst setup slack, slow and fast corners (flow_setup)
      - at least 0
-     - 57.77 ns (slow)
+     - 57.55 ns
    * - Worst hold slack, slow and fast corners (flow_hold)
      - at least 0
-     - 0.174 ns (fast)
+     - 0.147 ns
+   * - Unproven equivalences, routed against simulated netlist (flow_equiv)
+     - none
+     - 0 (20 of 20 proven)
 
 9. Layout
 =========
@@ -765,12 +849,16 @@ while 1 uA of load current corresponds to about 20 mV of differential F. The 0.9
 leak_offset) is therefore a listed miss, at 9.30 uA at tt and 0.419 uA at fast_hot, and the port
 leakage limit is stated per corner instead (section 2).
 
-At -40 C the leakage pfets conduct about 1e-17 S, and ngspice finds no operating point of the
-amplifier with gmin below 1e-14 S. No leakage figure of the whole amplifier can be made there free of
-gmin. The rows leak_port_cold, leak_gmin_cold and leak_rp_cold, and the slow_cold case of
-leak_offset, are not measured and stand open as a limit of the simulator. The model bench's block
-run of the core and the input bias alone stands in for leak_rp_cold, with R_P of 461,000 GOhm a side
-at slow_cold (section 7).
+At -40 C ngspice finds no operating point of the amplifier with gmin below 1e-16 S, and a transient
+started at a lower gmin fails at its first point. Bench leak therefore settles the inputs at -40 C
+by a transient of 8e4 s from its own operating point, once at gmin 1e-15 S and once at 1e-16 S. The
+port leakage figure and R_p move by 957% between the two, so gmin still carries most of the
+conductance at INP, and no leakage figure, no port leakage limit and no F to INP difference is
+stated at -40 C. The rows leak_port_cold, leak_gmin_cold, leak_rp_cold and vfi_cold, and the
+slow_cold case of leak_offset, stand open as a limit of the simulator (bielec design failures,
+section 41). The model bench's block run of the core and the input bias alone stands in for
+leak_rp_cold, with R_P of 461,000 GOhm a side at slow_cold (section 7). For the same reason the
+transfer, the phase margins and the noise at slow_cold were not rerun from a settled input point.
 
 The specification's ranges of supply and temperature also allow corners in which supply or the
 passives move against the transistors. Four such crossings were run outside sign-off, as written up
@@ -783,14 +871,20 @@ were met wherever the stability bench gave figures (bielec crossing corners, sec
 noise, psrr, idd, thd, func, leak, overrange, rangeab, rangeba and window were not run at the
 crossings.
 
-In bench stab at tt (both ranges) and at slow_cold (range A), and in one mismatch seed of bench ac at
-tt, ngspice reached the operating point only through its transient fallback. Each of these runs
-showed RDY high, SOFT off and the switches matching RANGE before it printed a figure.
+Every bench that starts from .op cuts ngspice's transient fallback to 10 ns, so an operating point
+that Newton does not find gives no figure. A fallback of 150 ms left F 7 to 32 mV from INP in the
+stability bench at tt, where the true operating point has it within 0.1 mV (bielec design failures,
+sections 39 and 40).
 
-ACK is a short pulse. On the schematic at tt it reaches about 0.8 V for about 0.2 us, because the
-logic clears REQ as soon as it reads ACK and the timer then drops ACK. The handshake completed in every
-transistor run (bench window and the mode-change benches at every corner), but the seen latches are
-gated by a pulse below half the supply, which leaves little margin. It is open.
+The sign-off run of commit d8dfdcf ended with SIGNOFF FAIL on five items that are mended since and
+were run again alone, not in a whole run. Seed 24 of ratio_mismatch and the stability bench at
+slow_cold found no ready operating point from their first guesses and now also try 0.5 V and 0.6 V at
+the inputs (bielec design failures, section 45). The stability bench at slow_cold then gave the
+figures of section 4, but seed 24 of bench ac still found no operating point in range B, and
+ratio_mismatch stands open with a 'tool:' reason (0.5036 to 0.5037 over the other 29 seeds). The acknowledge comparator moved
+from 90% to 80% of the timer's on level (section 5). The planted fault mo2_half_width stopped on the
+model bench's R_p check at slow_cold, and the R_p operating points now run with a current tolerance
+of 1e-24 A (bielec design failures, section 48). The whole run took 35.1 minutes on 8 cores.
 
 The real-number model holds no distortion below its clip, no common-mode behaviour and no supply
 dependence, and it stands in for the bias block with delays measured at tt alone. The control logic's

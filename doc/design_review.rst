@@ -249,7 +249,96 @@ leakage bias's R_p from transistor runs.
      - ACK is a short pulse. On the schematic at tt it reaches about 0.8 V for about 0.2 us before REQ
        falls, because the logic clears REQ as soon as it reads ACK and the timer then drops ACK.
      - Weakens margin: the seen latches are gated by a pulse below half the supply
-     - Open. The handshake completed in every transistor run, and the model stands in with a clean
-       ACK.
+     - Closed by the four-phase handshake of finding P1 (section 6), in which ACK is a full-swing
+       latch held until REQ has stayed low for several microseconds.
      - Bench window (rows window_restart and window_length at every corner), the mode-change rows at
        every corner, and bench rtl for the logic's side of the handshake.
+
+6. Review of the built specification
+====================================
+
+The findings P1 to P8 came from reading the landed design in full and running its blocks, and H1 and
+H2 from the review of the plan that followed. The table below gives each with its fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The release handshake rested on runt pulses. ACK peaked at 0.73 V on 1.62 V at slow_cold and
+       0.95 V on 1.98 V at fast_hot, the request latch's reset lasted 3 to 40 ns, and at fast_hot a
+       request re-armed under mismatch depending on the integrator.
+     - Weakens margin: a request can be doubled or hang half-way
+     - Four-phase handshake. ACK is a full-swing latch set by REQ and the timer's 80% comparator and
+       held until REQ has stayed low for the hold delay; REQ is cleared on the level of ACK, and a
+       new request waits for ACK to fall (bielec design failures, sections 30, 31 and 46).
+     - Rows window_requests, window_ack_peak, window_ack_high and window_latch in eight cases at
+       every corner, and their mismatch rows over 30 seeds at slow_cold and fast_hot.
+   * - P2
+     - The window bench printed figures from runs whose latches ended in the wrong state.
+     - A row can pass on a logic that misbehaves
+     - Gear with steps of a few ns, under 10 ns, over every edge of REQ, ACK, SELA, SELB and EN, PB
+       and NB loaded as in the amplifier, and window_ms and restart_mv printed only from a clean handshake.
+     - Bench window, rows window_length, window_restart and window_mismatch beside the validity rows.
+   * - P3
+     - The leakage rows at -40 C and vfi there rested on gmin.
+     - A row is met on the simulator's floor
+     - Bench leak settles the inputs at -40 C by a transient from its own operating point at 1e-15 S
+       and 1e-16 S and prints the shift between the two. No lower gmin starts there, and the shift is
+       1424%, so no other figure is printed at -40 C (bielec design failures, section 41).
+     - Rows leak_gmin_cold (the shift), leak_port_cold, leak_rp_cold and vfi_cold, open with a
+       'tool:' reason in the pending list. vfi at tt and fast_hot from an operating point with gmin
+       cut to 1e-16 S and 1e-14 S, both ranges.
+   * - P4
+     - PB sat 32 mV above VSS at slow_cold, the PB follower's sink and the CMFB tails in triode.
+     - Weakens margin: a supply droop of 30 mV starves every current source
+     - PB sources three times wider, a resistor load on the PB follower, the CMFB pairs' bodies on
+       their tails (bielec design failures, sections 34 to 37).
+     - Bench headroom, rows headroom_pb, headroom_nb and headroom_margin at every corner; psrr_corners
+       at slow_cold and fast_hot.
+   * - P5
+     - The compensation followers take 36 uA of the 112 uA.
+     - Weakens the product
+     - Left to the next change, which rebuilds the compensation.
+     - Row idd at tt.
+   * - P6
+     - The flow placed a netlist other than the one ngspice simulated, and the flow passed with REQ
+       untimed.
+     - The logic that is simulated is not the one that is drawn
+     - Bench flow proves the routed netlist equivalent to the simulated one and fails unless it times
+       exactly BEN, REQ, SELA and SELB (bielec design failures, section 32).
+     - Row flow_equiv and the planted fault flow_places_stale_copy.
+   * - P7
+     - The logic bench missed its own reset paths.
+     - A reset fault reaches silicon
+     - Bench rtl also runs the synthesised netlist over the kit's cell models, drops EN while REQ and
+       while ACK is high, starts from preset latch states, and counts unknowns at every step (bielec
+       design failures, section 33).
+     - Rows rtl_icarus, rtl_verilator, rtl_netlist and rtl_reset; planted faults seen_reset_without_en
+       and seen_reset_cut_in_netlist.
+   * - P8
+     - With EN tied high the latches came up unreset on a supply ramp.
+     - Weakens margin
+     - Every latch of the logic is held reset while EN or RDY is low.
+     - Case 7 of bench window (supply ramp of 1 ms with EN high) at every corner; bench rtl.
+   * - H1
+     - vfi read from a settle misses its row at slow_cold.
+     - Fails a row
+     - At slow_cold vfi is a row of its own, vfi_cold, printed only from a settle free of gmin, which
+       ngspice does not reach there (P3). The transfer, phase margins and noise at slow_cold could not
+       be rerun from a settled point for the same reason.
+     - Row vfi_cold, open with its 'tool:' reason.
+   * - H2
+     - The readiness gate and the gmin rule would block every hold-mode row.
+     - Fails a row (every hold row)
+     - The hold mode is not built yet. Every bench that starts from .op now also gives no figure where
+       its operating point fell back to a transient, because the inputs have not settled there
+       (bielec design failures, section 39). The stability bench accepts a fallback only within 1 mV
+       of the other copy's true operating point (section 40).
+     - Every .op bench; bench stab in range B at tt.

@@ -277,3 +277,189 @@ The model's high-pass record put the range A corner 26 times below bench ac's at
 below at slow_cold. The model takes R_P from the core and input bias with gmin cut to 1e-22 S, while
 bench ac runs with ngspice's default gmin of 1e-12 S on each junction at INP and X. The circuit was
 not changed. Row fhp stays an upper bound, and the datasheet gives the corner from R_P beside it.
+
+30. Release acknowledge on runt pulses
+======================================
+
+ACK was REQ AND full, and the logic cleared REQ as soon as it read ACK, so ACK peaked at 0.73 V on
+1.62 V at slow_cold and 0.95 V on 1.98 V at fast_hot, and under mismatch at fast_hot a request
+re-armed depending on the integrator (finding P1). ACK is now a latch in the bias block. It is set by
+REQ together with the timer's 90% comparator, read through a Schmitt trigger, and it is cleared once
+REQ has stayed low for a hold delay of 7 to 10 us, made by about 35 nA from NB on 0.26 pF into a
+second Schmitt trigger. The timer is held at its on level until ACK falls, and the ramp starts then.
+ACK now peaks at 100 to 102% of VDD and stays above 0.9 VDD for 2 to 10 us.
+
+31. Seen latches gated by a self-timed pulse
+============================================
+
+With the four-phase handshake the seen latches were first made transparent while ACK and REQ were
+both high. REQ falls a few gate delays after ACK rises, once the latches have caught up, so their gate
+pulse lasted 0.47 ns at fast_hot, about 0.6 ns at tt and 1.06 ns at slow_cold, against a minimum gate
+pulse width of 0.47 ns in the ss_n40C_1v60 Liberty. With steps of 5 to 10 ns at the acknowledge, a
+transistor run of the logic could lose the capture, and REQ then fell and rose again with no change,
+as in finding P1. The seen latches are now transparent for the whole of ACK, which the bias block holds
+for several microseconds after REQ falls. A change while ACK is high is taken into the seen state, and
+the window that starts when ACK falls covers it.
+
+32. Simulated logic not tied to the placed logic
+================================================
+
+ngspice simulated the Yosys netlist, while the flow placed and routed a netlist of its own
+(o221ai_2, nand2b and buffers where Yosys had xor2, xnor2 and buf_1), and nothing tied the two. Bench
+flow now proves the routed netlist equivalent to the simulated one in Yosys, with the kit latches as
+matched black boxes, and prints the count of unproven equivalences (row flow_equiv). The flow script
+also fails unless the endpoints that it times are exactly BEN, REQ, SELA and SELB.
+
+33. Reset paths outside the logic bench
+=======================================
+
+A copy of the logic whose seen latches were not reset by EN passed the reset test, and a reset
+removed from the synthesised branch alone passed every check, because that branch was never
+simulated. Bench rtl now also runs the synthesised netlist with the kit's functional cell models under
+Icarus, drops EN while REQ and while ACK is high, starts from preset latch states of five fixed seeds,
+and counts unknowns on every output and latch at every step. Every latch of the logic is now held
+reset while EN or RDY is low, so a supply ramp with EN tied high starts cleared. Both slips are planted
+faults (seen_reset_without_en and seen_reset_cut_in_netlist).
+
+34. PB 32 mV above VSS at slow_cold
+===================================
+
+At ss, 1.62 V and -40 C the PB sources ran at V_SG of 1.59 V against a threshold near 1.17 V, so PB
+sat 32 mV above VSS, the PB follower's NB sink had 32 mV of V_DS, and a supply droop of 30 mV would
+have starved every PB source. The PB sources and the reference stack are now three times wider (stage
+1 W=21 um, I_F W=30 um, I_C W=24 um, compensation sources W=12 um L=2 um, reference 5 x W=32 um), and
+PB sits 216 mV above VSS at slow_cold. An NB sink needs 0.3 V there, so the follower's sink is now a
+200 kOhm res_high_po load, opened by BEN while disabled.
+
+35. CMFB tails and stage-1 sources out of saturation
+====================================================
+
+The CMFB tails had 0.32 V of V_SD against a V_DSAT of 0.39 V at slow_cold, and the stage-1 sources
+0.426 V against 0.453 V at fast_hot. Wider devices bring V_DSAT down to 0.22 V and 0.265 V, and each
+CMFB sense pair now has its body on its own tail, which lifts the tails' V_SD to 0.39 V. The VREF
+source and the tails were drawn at W=3.3 um and W=6.4 um to make up the narrow-width effect.
+
+36. PB loop underdamped after widening
+======================================
+
+Three times the gate load on PB brought the PB follower's pole down to the loop's crossover, and the
+loop's peaking rose from a Q of about 0.5 to 1.42. A 80 kOhm res_high_po in series with the PB
+capacitor adds a zero there, and Q is back at 0.56 to 0.58.
+
+37. RDY and the release trickle stopped at the new PB
+=====================================================
+
+After the PB change, the ten W=0.42 um pfets in series that feed the RDY ramp and the release trickle
+carried 29 to 32 nA instead of 66 to 68 nA, and RDY never rose. Each unit is now W=1.6 um L=8 um
+(the narrow-width effect makes twice the width give only 1.48 times the current), which restores 67
+to 68 nA at every corner.
+
+38. Start-up settle set by the time step
+========================================
+
+With steps of up to 2 us, F less INP stepped by -13 mV at the RDY edge at slow_cold in range A, and
+the release window took 2.6 ms to drain it. With steps of 0.2 us the step is about 0.2 mV in both
+designs. Bench startup now runs its whole power-up at 0.2 us.
+
+39. Transient fallback taken for a settled operating point
+==========================================================
+
+When Newton failed, ngspice's transient operating point ran 150 ms from power-up and the benches
+judged its end as an operating point. The inputs then still sat where the release window had left
+them, because R_p Ct is seconds or more below 85 C. Every bench that starts from .op now cuts the
+fallback to 10 ns, so a failed operating point ends in the cleared state and gives no figure.
+
+40. Stability bench without an operating point in range B at tt
+===============================================================
+
+In range B at tt, Newton, gmin stepping and source stepping all failed for one of the stability
+bench's two amplifiers (the probed copy and the top netlist) and not for the other, and which one
+failed changed with the design. Switching the other copy off or unpowering it, first guesses from an
+operating point at gmin 1e-11 S or from the other copy, finer gmin steps and KLU were each tried, and
+none solved both. The transient fallback, checked against a true operating point, left F 7 to 32 mV
+from INP after 150 ms and 210 mV after 10 s, so it was not taken. Each amplifier alone converges, so
+the bench now holds the probed copy alone, and it writes the top netlist for the closed-loop
+comparison as a second circuit of its own (scripts/stab_top.awk), solved after the loop gains.
+
+41. No leakage figure free of gmin at -40 C
+===========================================
+
+At -40 C no operating point of the amplifier converges with gmin below 1e-16 S. A transient settle of
+the inputs was tried in three ways. Changing gmin at a stop of a transient before resuming it is not
+applied, because the junction currents after the change still carry 1e-16 S of gmin. A transient
+started at gmin 1e-17, 1e-18 or 1e-19 S fails at its initial point, through gmin stepping, source
+stepping and the transient operating point, also with 1 fF on every node. A settle of 8e4 s from its
+own operating point runs at 1e-15 S and at 1e-16 S, and between the two the port leakage figure and
+R_p move by 1424%, so at 1e-16 S gmin still carries most of the conductance at INP. Bench leak prints
+that shift at slow_cold and no other figure there. The design was not changed, and rows leak_port_cold,
+leak_gmin_cold, leak_rp_cold and vfi_cold stay open with this reason.
+
+42. Window bench steps and settings
+===================================
+
+Several settings of bench window gave figures that depended on the integrator. Options set with
+``option`` in the control block were dropped by ``reset``, so the final runs used the trapezoidal
+method, and they are now an ``.options`` card, with the stimulus moved by ``alter``. A train of
+breakpoints every 10 ns restarted the integration at each one and cost about three times the steps,
+so the fine segments are now held by the truncation error of two 1 fF capacitors driven in
+quadrature. ``$&`` prints six digits, which made some segment corners fall on each other, and the
+corners are now placed by relative offsets. A closed seen latch settled in the wrong state when SELA
+or SELB moved within a coarse step, so the segments cover the edges of SELA, SELB and EN as well as
+REQ and ACK. Edges moved by up to 1 us between runs, so the segments have 1.5 us of margin, are kept
+from run to run, and up to four final runs are made.
+
+43. Window bench over the CI budget
+===================================
+
+With segments driven at 27.5 MHz (steps near 1 ns), a short run of bench window took about 150 s and
+the bench as configured about 325 CPU-minutes. The steps were that fine because the seen latches'
+self-timed capture of section 31 failed at 5 to 10 ns. With the seen latches open for the whole of
+ACK, segments at 5.5 MHz keep every step near an edge under 10 ns, which the post script checks, and
+a short run takes 45 to 55 s. At reltol 1e-3 the steps near an edge grew to 17 ns and the post
+script rejected the runs, so reltol stays at 1e-4. The mismatch rows at fast_hot share the 30 runs of
+window_mismatch.
+
+44. Acknowledge cut short by EN
+===============================
+
+Case 6 of bench window drops EN in the middle of ACK high, and at tt the ACK pulse that EN cut short
+lasted 0.93 us above 0.9 VDD, below the 1 us that a latch needs to capture. EN low resets every latch
+with it, so no capture is needed in that pulse. The post script now takes the hold time from pulses
+that end with EN high, and the cut pulse still counts for the ACK peak.
+
+45. Range B operating point of one mismatch seed
+================================================
+
+Under mismatch at tt, seed 24 of bench ac found no ready operating point in range B, from the plain
+nodesets or from the inputs of an operating point at gmin 1e-11 S, and fell back to a transient that
+the cut fallback now rejects. The bench now retries range B from the inputs of range A's operating
+point, from first guesses of 0.45, 0.5 and 0.6 V and with finer gmin steps. Run by ngspice without
+its compatibility mode, the seed's deck solved range B on its first solution, but under signoff's
+settings every attempt still failed, so ratio_mismatch stands open with that reason.
+
+46. Acknowledge that never came at slow_cold under mismatch
+===========================================================
+
+Under mismatch at slow_cold, 15 of 30 seeds reset the timer to its on level and never raised ACK,
+so the request hung and no window followed. The acknowledge compared a copy of the timer device
+against 90% of the trickle current, and at slow_cold the copies' mismatch took half the seeds below
+that. The comparator now trips at 80% (threshold device W=33.6 um in place of 37.8 um). All 30 seeds
+then acknowledge, and the timer still lies within 1.4 mV of its on level when ACK falls, because it
+stays in reset for the 10 us that ACK is held.
+
+47. Request latch seen high during the supply ramp
+==================================================
+
+Under mismatch, the request latch powered up high and was reset 5 us into the 10 us supply ramp of
+bench window, before RDY, and the post script counted that as a request's fall. A fall of REQ now
+counts only once RDY has risen, and a request that is still high when RDY rises counts as one too
+many, so a request that starts before the bias is ready still shows.
+
+48. R_p of the model bench moved with the current tolerance
+===========================================================
+
+At slow_cold the model bench's block run found R_p from a current step of about 1e-17 A, and with
+the planted fault mo2_half_width in place it moved by 29% between gmin 1e-21 S and 1e-22 S, so the
+fault's run stopped on that check instead of on model_gm_a. The step is within ngspice's default
+current tolerance of 1e-12 A. The R_p operating points now run with abstol at 1e-24 A, and the figure
+then moves by less than 0.1% between the two gmin values in the fault's run.

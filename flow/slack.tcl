@@ -11,27 +11,25 @@ read_sdc $::env(SDC_FILE)
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
 # Timed endpoints
-set timed_count 0
-set setup_count 0
-set hold_count 0
+set timed {}
+set setup_timed {}
+set hold_timed {}
 set untimed {}
 foreach pin [sta::endpoints] {
-  set timed 0
+  set name [get_full_name $pin]
   foreach clock [all_clocks] {
     set group [get_name $clock]
     if {[sta::endpoint_slack $pin $group max] < 1e20} {
-      incr setup_count
-      set timed 1
+      lappend setup_timed $name
     }
     if {[sta::endpoint_slack $pin $group min] < 1e20} {
-      incr hold_count
-      set timed 1
+      lappend hold_timed $name
     }
   }
-  if {$timed} {
-    incr timed_count
+  if {[lsearch -exact $setup_timed $name] >= 0 || [lsearch -exact $hold_timed $name] >= 0} {
+    lappend timed $name
   } else {
-    lappend untimed [get_full_name $pin]
+    lappend untimed $name
   }
 }
 
@@ -42,9 +40,9 @@ puts $out "hold_slack_ns [worst_slack -min]"
 foreach corner $::env(CORNERS) {
   puts $out "corner $corner [worst_slack -corner $corner -max] [worst_slack -corner $corner -min]"
 }
-puts $out "endpoints $timed_count"
-puts $out "setup_endpoints $setup_count"
-puts $out "hold_endpoints $hold_count"
+puts $out "endpoints [lsort -unique $timed]"
+puts $out "setup_endpoints [lsort -unique $setup_timed]"
+puts $out "hold_endpoints [lsort -unique $hold_timed]"
 puts $out "untimed $untimed"
 close $out
 

@@ -32,8 +32,8 @@ module bielec_model #(
   parameter real T_READY     = 100e-6,   // s, BEN rising to RDY
   parameter real T_RESET     = 0.5e-3,   // s, timer from rest to its on level
   parameter real T_ACK_ON    = 0.0,      // s, REQ rising to ACK rising at the on level
-  parameter real T_ACK_OFF   = 1e-6,     // s, REQ falling to ACK falling
-  parameter real T_WINDOW    = 88e-3,    // s, release window after the request clears
+  parameter real T_ACK_OFF   = 1e-6,     // s, REQ falling to ACK falling, at least 1 us
+  parameter real T_WINDOW    = 88e-3,    // s, release window after ACK falls
   parameter real G_RELEASE   = 1e-9,     // S per channel at the on level
 
   parameter real STEP        = 1e-6      // s, update interval
@@ -70,9 +70,10 @@ module bielec_model #(
   // -------------------------------------------------------- bias stand-in --
 
   // Timer position: 0 at the on level, 1 at rest (channels off). A request
-  // drives it to the on level, then it runs back to rest over the window.
+  // drives it to the on level, it stays there while ACK is high, and it runs
+  // back to rest over the window once ACK has fallen.
   real timer, enabled_for, requested_for;
-  logic at_on, ready;
+  logic at_on, ready, answered;
 
   initial begin
     timer         = 1.0;
@@ -80,14 +81,22 @@ module bielec_model #(
     requested_for = 0.0;
     at_on         = 1'b0;
     ready         = 1'b0;
-    ACK           = 1'b0;
+    answered      = 1'b0;
   end
 
-  always @(negedge REQ) #(T_ACK_OFF * 1e9) if (!REQ) ACK = 1'b0;
-  always @(posedge at_on) if (REQ) ACK = 1'b1;
+  // Four-phase acknowledge: up at the first update that finds the timer at
+  // its on level with the request T_ACK_ON old, down T_ACK_OFF after REQ
+  // falls. A request that rises between updates counts from its own edge.
+  always @(posedge REQ) requested_for = 0.0;
+  always @(negedge REQ) begin
+    #(T_ACK_OFF * 1e9);
+    if (!REQ) answered = 1'b0;
+  end
+  always @(negedge BEN) answered = 1'b0;
 
-  // BEN low drops RDY at once, as the bias block's output NOR does
+  // BEN low drops RDY and ACK at once, as the bias block's output gates do
   assign RDY  = BEN && ready;
+  assign ACK  = BEN && answered;
   assign SOFT = BEN && (timer < 1.0);
 
   // ------------------------------------------------------------- amplifier --
@@ -149,11 +158,13 @@ module bielec_model #(
       timer = 1.0;
     else if (REQ)
       timer = (timer > STEP / T_RESET) ? timer - STEP / T_RESET : 0.0;
-    else
+    else if (!ACK)
       timer = (timer < 1.0 - STEP / T_WINDOW) ? timer + STEP / T_WINDOW : 1.0;
     // the acknowledge comparator takes T_ACK_ON even from the on level
     requested_for = (BEN && REQ) ? requested_for + STEP : 0.0;
     at_on = BEN && REQ && (timer == 0.0) && (requested_for > T_ACK_ON - 0.5 * STEP);
+    if (at_on)
+      answered = 1'b1;
 
     // the channels' conductance falls as the square of the timer's ramp
     g_release = SOFT ? G_RELEASE * (1.0 - timer) * (1.0 - timer) : 0.0;

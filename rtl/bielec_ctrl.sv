@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// bielec_ctrl.sv: range switch, release request and bias enable logic
+// bielec_ctrl.sv: range switches and four-phase release request
 // ----------------------------------------------------------------------------
 
 module bielec_ctrl (
@@ -13,50 +13,56 @@ module bielec_ctrl (
   output logic REQ
 );
 
-  logic sela_n, selb_n, seen_a_n, seen_b_n;
-  logic changed, keep;
+  logic live, sela_n, selb_n, seen_a_n, seen_b_n;
+  logic changed, capture, arm, clear_n;
 
   // Both range switches stay closed until the bias is ready, so Ct starts cleared
   assign SELA = !RDY || !RANGE;
   assign SELB = !RDY ||  RANGE;
 
   assign BEN  = EN;
+  assign live = EN && RDY;
 
-  // Switch state at the last acknowledge, stored inverted. The seen latches
-  // follow SELA and SELB while ACK is high and return to the cleared state
-  // (both closed) while EN is low, so RDY rising is the first change. No
-  // request can then start before the bias is ready.
+  // Switch state at the last acknowledge, stored inverted. Every latch is held
+  // reset while EN or RDY is low, so the seen state is then the cleared one
+  // (both switches closed) and RDY rising is the first change.
   assign sela_n  = !SELA;
   assign selb_n  = !SELB;
   assign changed = (sela_n != seen_a_n) || (selb_n != seen_b_n);
 
-  // REQ clears only once the timer acknowledges and the seen state has caught
-  // up, so a change that arrives while ACK is high is never lost.
-  assign keep = EN && !(ACK && !changed);
+  // Four-phase handshake with the release timer. The seen latches follow the
+  // switches for the whole of ACK, REQ falls on the level of ACK once they
+  // have caught up, and a new request waits for ACK to fall. A change while
+  // ACK is high is taken into the seen state and covered by the window that
+  // starts when ACK falls, so it raises no request of its own.
+  assign capture = ACK;
+  assign arm     = changed && !ACK;
+  assign clear_n = live && !(ACK && !changed);
 
 `ifdef SYNTHESIS
   // Kit latches with an asynchronous reset are placed by hand, because Yosys
-  // infers none. A plain latch with a decoded enable would race at the end of
-  // a short RANGE pulse, where its enable and data fall together.
-  sky130_fd_sc_hd__dlrtp_1 seen_a_latch  (.D(sela_n), .GATE(ACK),     .RESET_B(EN),   .Q(seen_a_n));
-  sky130_fd_sc_hd__dlrtp_1 seen_b_latch  (.D(selb_n), .GATE(ACK),     .RESET_B(EN),   .Q(seen_b_n));
-  sky130_fd_sc_hd__dlrtp_1 request_latch (.D(EN),     .GATE(changed), .RESET_B(keep), .Q(REQ));
+  // infers none. A switch change at the fall of ACK is either taken by the
+  // seen latches, and the window starting there covers it, or missed and
+  // requested afresh once ACK is low. Either outcome is a correct handshake.
+  sky130_fd_sc_hd__dlrtp_1 seen_a_latch  (.D(sela_n), .GATE(capture), .RESET_B(live),    .Q(seen_a_n));
+  sky130_fd_sc_hd__dlrtp_1 seen_b_latch  (.D(selb_n), .GATE(capture), .RESET_B(live),    .Q(seen_b_n));
+  sky130_fd_sc_hd__dlrtp_1 request_latch (.D(EN),     .GATE(arm),     .RESET_B(clear_n), .Q(REQ));
 `else
   always_latch begin
-    if (!EN) begin
+    if (!live) begin
       seen_a_n = 1'b0;
       seen_b_n = 1'b0;
-    end else if (ACK) begin
+    end else if (capture) begin
       seen_a_n = sela_n;
       seen_b_n = selb_n;
     end
   end
 
   always_latch begin
-    if (!keep)
+    if (!clear_n)
       REQ = 1'b0;
-    else if (changed)
-      REQ = 1'b1;
+    else if (arm)
+      REQ = EN;
   end
 `endif
 

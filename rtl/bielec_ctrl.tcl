@@ -8,7 +8,11 @@ if {![info exists ::env(LIBERTY)] || ![file readable $::env(LIBERTY)]} {
   error "bielec_ctrl.tcl: LIBERTY must name the readable sky130_fd_sc_hd Liberty file"
 }
 set liberty  $::env(LIBERTY)
-set out_json build/bielec_ctrl.json
+if {[info exists ::env(CTRL_JSON)]} {
+  set out_json $::env(CTRL_JSON)
+} else {
+  set out_json build/bielec_ctrl.json
+}
 
 # Cells kept out of the netlist (the sky130hd platform's DONT_USE list)
 set dont_use {sky130_fd_sc_hd__probe_p_* sky130_fd_sc_hd__probec_p_* sky130_fd_sc_hd__lpflow_*}

@@ -6,12 +6,14 @@
 import argparse
 import fnmatch
 import json
+import re
 import sys
 from pathlib import Path
 
 POWER_NETS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 DONT_USE = ("sky130_fd_sc_hd__probe_p_*", "sky130_fd_sc_hd__probec_p_*", "sky130_fd_sc_hd__lpflow_*")
 CELL_PREFIX = "sky130_fd_sc_hd__"
+PLAIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class NetlistError(Exception):
@@ -53,16 +55,25 @@ def convert(netlist, top, cell_pins):
         if name in ("VDD", "VSS"):
             raise NetlistError(f"port {name} clashes with a supply net")
 
-    # Net names: ports keep theirs, internal nets are numbered
+    # Net names: ports keep theirs, internal nets keep a plain source name
+    # where they have one and are numbered otherwise
     names = {}
     for name, port in ports:
         if len(port["bits"]) != 1:
             raise NetlistError(f"port {name} is a bus; only single-bit ports are handled")
         names[port["bits"][0]] = name
+    taken = set(names.values()) | {"VDD", "VSS"}
+    for name, net in sorted(module.get("netnames", {}).items()):
+        bits = net.get("bits", [])
+        if (len(bits) == 1 and isinstance(bits[0], int) and bits[0] not in names
+                and PLAIN_NAME.fullmatch(name) and name not in taken):
+            names[bits[0]] = name
+            taken.add(name)
 
     drivers = {}
     loads = {}
     lines = []
+    instances = set()
     for index, (cell_name, cell) in enumerate(module["cells"].items(), start=1):
         kind = cell["type"]
         if not kind.startswith(CELL_PREFIX) or kind not in cell_pins:
@@ -95,9 +106,19 @@ def convert(netlist, top, cell_pins):
                 drivers[bit] = cell_name
             else:
                 loads.setdefault(bit, []).append(cell_name)
-            nets.append(names.setdefault(bit, f"n{bit}"))
+            if bit not in names:
+                number = f"n{bit}"
+                while number in taken:
+                    number += "_"
+                names[bit] = number
+                taken.add(number)
+            nets.append(names[bit])
 
-        lines.append(f"X{index} {' '.join(nets)} {kind}")
+        instance = f"X{cell_name}" if PLAIN_NAME.fullmatch(cell_name) else f"X{index}"
+        if instance in instances:
+            instance = f"X{index}"
+        instances.add(instance)
+        lines.append(f"{instance} {' '.join(nets)} {kind}")
 
     # Connectivity checks
     for name, port in ports:

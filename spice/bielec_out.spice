@@ -15,14 +15,15 @@ XO2N OUTN GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58
 
 * I_F on the fixed line PB
 * 10 uA, 80 um2 because its noise reaches the output unreduced
-XFP FP PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFN FN PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* and drawn at 240 um2 for the low current density of every PB source
+XFP FP PB VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XFN FN PB VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * I_C, a fixed 8 uA on PB and a 2 uA trim steered by VCMFB
 * The trim is short so that the VCMFB pole sits far above the output CM
 * loop's unity gain. It matches the diode in bielec_cmfb.
-XC0P OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC0N OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0P OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC0N OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XCSP OUTP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCSN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -35,8 +36,8 @@ XCSN OUTN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 
 XYP VSS FP YP YP sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XYN VSS FN YN YN sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58
 * about 17 uA; short, so PB carries little more gate area
-XBP YP PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN YN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP YP PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBN YN PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Cc sized on the input CM loop in range B
 XCCP YP GP sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 XCCN YN GN sky130_fd_pr__cap_mim_m3_1 W=60 L=60

@@ -6,8 +6,10 @@
 
 * stage-1 sources on PB
 * 7 uA, long for low flicker and high output resistance
-XSP D1P PB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XSN D1N PB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Their V_SD is the mirror diode's V_SG, only 0.43 V at fast_hot, so they are
+* wide for a V_DSAT of 0.27 V there.
+XSP D1P PB VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=8 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XSN D1N PB VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=8 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * mirror input diodes
 * 2 uA; short and wide so the D1 pole stays far above the loop

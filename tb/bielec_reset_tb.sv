@@ -1,8 +1,10 @@
 // ----------------------------------------------------------------------------
-// bielec_reset_tb.sv: unknown outputs after reset and first acknowledge
+// bielec_reset_tb.sv: unknown outputs and latches from power-up on
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
+
+`include "bielec_probes.svh"
 
 module bielec_reset_tb;
 
@@ -41,12 +43,18 @@ module bielec_reset_tb;
     .SELA (outputs_b[4]), .SELB (outputs_b[5]), .REQ (outputs_b[6])
   );
 
-  function automatic int unknown(input logic [6:0] value);
+  function automatic int unknown(input logic [15:0] value, input int width);
     int count = 0;
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    for (int bit_index = 0; bit_index < width; bit_index++)
       if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
         count++;
     return count;
+  endfunction
+
+  function automatic int unknown_now();
+    return unknown(outputs_a, 7) + unknown(outputs_b, 7)
+         + unknown(`BIELEC_CTRL_STATE(in_a.ctrl), `BIELEC_CTRL_STORED)
+         + unknown(`BIELEC_CTRL_STATE(in_b.ctrl), `BIELEC_CTRL_STORED);
   endfunction
 
   // acknowledged: ACK has risen and REQ has fallen behind it
@@ -54,6 +62,17 @@ module bielec_reset_tb;
   logic answered_b = 1'b0;
   always @(negedge outputs_a[6]) if (outputs_a[2] === 1'b1) answered_a = 1'b1;
   always @(negedge outputs_b[6]) if (outputs_b[2] === 1'b1) answered_b = 1'b1;
+
+  // unknown bits on every output and latch, half a step after each update
+  int every_step = 0;
+  bit sampling   = 1'b1;
+  initial begin
+    #(STEP * 0.5e9);
+    while (sampling) begin
+      every_step = every_step + unknown_now();
+      #(STEP * 1e9);
+    end
+  end
 
   initial begin
     int after_reset, after_ack;
@@ -64,9 +83,9 @@ module bielec_reset_tb;
     vm      = 0.0;
 
     #(T_RESET_CHECK * 1e9);
-    after_reset = unknown(outputs_a) + unknown(outputs_b);
-    $display("note: reset test, after reset: A %b, B %b (REQ SELB SELA SOFT ACK RDY BEN)",
-             outputs_a, outputs_b);
+    after_reset = unknown_now();
+    $display("note: reset test, after reset: A %b, B %b (REQ SELB SELA SOFT ACK RDY BEN), latches %b %b",
+             outputs_a, outputs_b, `BIELEC_CTRL_STATE(in_a.ctrl), `BIELEC_CTRL_STATE(in_b.ctrl));
 
     #((T_ENABLE - T_RESET_CHECK) * 1e9);
     EN = 1'b1;
@@ -76,10 +95,14 @@ module bielec_reset_tb;
     while (!(answered_a && answered_b) && $realtime < T_GIVE_UP * 1e9)
       #(STEP * 1e9);
     #(10.0 * STEP * 1e9);
-    after_ack = unknown(outputs_a) + unknown(outputs_b);
-    $display("note: reset test, after the first acknowledge: A %b, B %b", outputs_a, outputs_b);
+    after_ack = unknown_now();
+    sampling  = 1'b0;
+    $display("note: reset test, after the first acknowledge: A %b, B %b, latches %b %b",
+             outputs_a, outputs_b, `BIELEC_CTRL_STATE(in_a.ctrl), `BIELEC_CTRL_STATE(in_b.ctrl));
+    $display("note: reset test, unknown bits: %0d after reset, %0d after the acknowledge, %0d over every step",
+             after_reset, after_ack, every_step);
 
-    $display("reset_unknown = %0d", after_reset + after_ack);
+    $display("reset_unknown = %0d", after_reset + after_ack + every_step);
     $display("reset_acknowledged = %0d", answered_a && answered_b);
     $display("reset_end = 1");
     $finish;

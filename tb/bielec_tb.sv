@@ -4,6 +4,8 @@
 
 `timescale 1ns / 1ps
 
+`include "bielec_probes.svh"
+
 module bielec_tb;
 
   // ------------------------------------------------------------ parameters --
@@ -37,6 +39,13 @@ module bielec_tb;
   // Stimulus edges sit a quarter step after the model's updates and a
   // quarter step before the bench's samples, so that neither races them.
   localparam real OFFSET    = STEP / 4.0;
+
+  // Logic checks wait for the cell netlist's gate delays to pass.
+  localparam real SETTLE_NS = 20.0;
+
+  // Each part of the run starts on a whole ms, so the tone's phase repeats,
+  // and lasts long enough for the first window to close and a measurement.
+  localparam real T_SETTLED = T_READY + T_RESET + T_ACK_OFF + T_WINDOW + 2e-3;
 
   // The backward-difference microphone current, the leakage corner and the
   // loop filter's step each move the 1 kHz amplitude by less than 1e-4, so
@@ -168,6 +177,10 @@ module bielec_tb;
   task automatic check_state();
     // Icarus 13 reads $isunknown of a concatenation as 1, hence the reduction
     check((^{BEN, RDY, ACK, SOFT, SELA, SELB, REQ}) !== 1'bx, "an output is unknown");
+    check((^`BIELEC_CTRL_STATE(dut.ctrl)) !== 1'bx, "a latch is unknown");
+    check((^`BIELEC_CTRL_STATE(hold.ctrl)) !== 1'bx, "a latch is unknown without release");
+    if (!EN || !RDY)
+      check(`BIELEC_CTRL_STATE(dut.ctrl) == 0, "a latch is set while EN or RDY is low");
     check(BEN == EN, "BEN differs from EN");
     if (!EN || !RDY)
       check(SELA && SELB, "a switch is open while EN or RDY is low");
@@ -202,23 +215,33 @@ module bielec_tb;
   end
 
   always @(posedge RDY) begin
-    #0.001;
+    #(SETTLE_NS);
     check(REQ, "REQ did not rise with RDY");
   end
 
-  // A change while ACK is high comes after REQ has fallen, so the window
-  // that has just started covers it.
+  // A change while ACK is high is taken by the seen latches, and the window
+  // that starts when ACK falls covers it. Only a change while ACK is low
+  // requests.
   always @(SELA or SELB) begin
     if (EN) begin : change
-      bit during_ack;
-      t_change   = seconds();
-      during_ack = ACK;
-      #0.001;
-      if (during_ack)
-        check(REQ || (SOFT && window_open && t_change - t_window <= T_ACK_OFF),
-              "a change while ACK is high is left without a window");
-      else
+      bit ack_then;
+      t_change = seconds();
+      ack_then = ACK;
+      #(SETTLE_NS);
+      if (!ack_then)
         check(REQ, "REQ did not rise with a switch change");
+      else
+        check(!REQ || !ACK, "a change while ACK is high raised REQ");
+    end
+  end
+
+  always @(negedge ACK) begin
+    if (EN && RDY) begin : released
+      real t_fall;
+      t_fall = seconds();
+      #(SETTLE_NS);
+      if (t_change < t_fall)
+        check(!REQ, "REQ rose when ACK fell, for a change taken while ACK was high");
     end
   end
 
@@ -235,16 +258,27 @@ module bielec_tb;
     request_open = 1'b0;
   end
 
+  real t_req_fall = 0.0;
   always @(negedge REQ) begin
-    check(ACK || !EN, "REQ fell while ACK is low");
+    check(ACK || !EN || !RDY, "REQ fell while ACK is low");
+    t_req_fall = seconds();
+  end
+
+  // the window runs from ACK falling, T_ACK_OFF after REQ
+  always @(negedge ACK) begin
+    if (EN)
+      check(magnitude(seconds() - t_req_fall - T_ACK_OFF) < 1e-12,
+            $sformatf("ACK fell %.3f us after REQ", (seconds() - t_req_fall) * 1e6));
     if (EN) begin
       t_window    = seconds();
       window_open = 1'b1;
     end
   end
 
-  always @(negedge ACK)
-    check(!REQ, "ACK fell while REQ is high");
+  always @(posedge ACK) begin
+    #(SETTLE_NS);
+    check(!REQ || !ACK, "REQ still high after ACK");
+  end
 
   always @(negedge EN) begin
     request_open = 1'b0;
@@ -314,34 +348,50 @@ module bielec_tb;
     return t;
   endfunction
 
+  // A bounded wait for a level of ACK, long enough for a power-up. It
+  // polls every 10 ns, because a fork with a wait breaks Verilator here.
+  task automatic wait_ack(input bit level, input string what);
+    real give_up;
+    give_up = seconds() + T_READY + T_RESET + 3.0 * STEP;
+    while (ACK !== level && seconds() < give_up)
+      #10;
+    check(ACK === level, what);
+  endtask
+
+  function automatic real whole_ms(input real t);
+    return 1e-3 * $ceil(t * 1e3 - 1e-6);
+  endfunction
+
   initial begin : scenario
-    real t_next, t_last;
+    real t_next, t_last, segment, t_part;
 
     EN           = 1'b0;
     RANGE        = 1'b0;
     request_open = 1'b0;
     window_open  = 1'b0;
     random_state = 32'h2545F491;
+    segment      = whole_ms(0.2e-3 + T_SETTLED + PERIODS / FREQ + 1e-3);
 
     // power-up in range A under the tone
     at(0.2e-3 + OFFSET);
     EN = 1'b1;
-    at(90e-3);
+    at(0.2e-3 + T_SETTLED);
     measure(gain_a, mean_a);
     check_gain(gain_a, CT_A, "range A");
     check(magnitude(mean_a) <= MAX_SETTLED,
           $sformatf("mean %.3f nA after power-up in range A", mean_a * 1e9));
 
     // EN dropped while running, RANGE set while off, power-up in range B
-    at(100e-3 + OFFSET);
+    t_part = segment;
+    at(t_part + OFFSET);
     EN = 1'b0;
-    #0.001;
+    #(SETTLE_NS);
     check(!BEN && !RDY && !REQ && !SOFT && SELA && SELB, "EN low does not reset at once");
-    at(100.5e-3 + OFFSET);
+    at(t_part + 0.5e-3 + OFFSET);
     RANGE = 1'b1;
-    at(101e-3 + OFFSET);
+    at(t_part + 1e-3 + OFFSET);
     EN = 1'b1;
-    at(190e-3);
+    at(t_part + 1e-3 + T_SETTLED);
     measure(gain_b, mean_b);
     check_gain(gain_b, CT_A + CT_B, "range B");
     check(magnitude(mean_b) <= MAX_SETTLED,
@@ -351,48 +401,78 @@ module bielec_tb;
                     gain_b / gain_a, gain(CT_A + CT_B) / gain(CT_A)));
 
     // B to A at a tone peak: the stored half of the signal must drain
-    at(200.25e-3 + OFFSET);
+    t_part = 2.0 * segment;
+    at(t_part + 0.25e-3 + OFFSET);
     RANGE = 1'b0;
-    at(290e-3);
+    at(t_part + 0.25e-3 + T_SETTLED);
     measure(gain_a2, mean_a2);
     check_gain(gain_a2, CT_A, "range A after B to A");
     check(magnitude(mean_a2) <= MAX_SETTLED,
           $sformatf("mean %.3f nA after B to A at the peak", mean_a2 * 1e9));
 
     // A to B, then pulses of 1 us and 100 ns inside the open window
-    at(300e-3 + OFFSET);
+    t_part = 3.0 * segment;
+    at(t_part + OFFSET);
     RANGE = 1'b1;
-    at(310.25e-3 + OFFSET);
+    at(t_part + 10.25e-3 + OFFSET);
     RANGE = 1'b0;
     #1000;
     RANGE = 1'b1;
-    #0.001;
+    #(SETTLE_NS);
     check(REQ, "REQ low after the 1 us pulse");
-    at(320.25e-3 + OFFSET);
+    at(t_part + 20.25e-3 + OFFSET);
     RANGE = 1'b0;
     #100;
     RANGE = 1'b1;
-    #0.001;
+    #(SETTLE_NS);
     check(REQ, "REQ low after the 100 ns pulse");
 
-    // a change while ACK is high: B to A half T_ACK_OFF after it rises
-    fork
-      @(posedge ACK);
-      #((T_RESET + 3.0 * STEP) * 1e9);
-    join_any
-    check(ACK, "no ACK to stage a change on");
+    // a change while ACK is high, after REQ has fallen: B to A half
+    // T_ACK_OFF after ACK rises, covered by the window that follows
+    wait_ack(1'b1, "no ACK to stage a change on");
     #(T_ACK_OFF * 0.5e9);
-    check(ACK, "ACK already low at the staged change");
+    check(ACK && !REQ, "ACK low or REQ high at the staged change");
     RANGE = 1'b0;
 
     // EN dropped inside the window and raised again in range A
-    at(330e-3 + OFFSET);
+    at(t_part + 30e-3 + OFFSET);
     EN = 1'b0;
-    at(331e-3 + OFFSET);
+    at(t_part + 31e-3 + OFFSET);
+    EN = 1'b1;
+
+    // EN dropped while REQ is high, halfway through the timer's reset
+    wait_ack(1'b1, "no ACK after EN rose");
+    wait_ack(1'b0, "ACK did not fall");
+    at(seconds() + 1e-3 + OFFSET);
+    RANGE = 1'b1;
+    #(SETTLE_NS);
+    check(REQ && !ACK, "no request to drop EN on");
+    at(seconds() + T_ACK_ON / 2.0);
+    check(REQ && !ACK, "REQ low or ACK high at EN low");
+    EN = 1'b0;
+    #(SETTLE_NS);
+    check(!BEN && !RDY && !REQ && !ACK && !SOFT && SELA && SELB,
+          "EN low with REQ high does not reset at once");
+
+    // EN dropped while ACK is high, after REQ has fallen
+    at(seconds() + 1e-3 + OFFSET);
+    EN = 1'b1;
+    wait_ack(1'b1, "no ACK to drop EN on");
+    #(T_ACK_OFF * 0.5e9);
+    check(ACK && !REQ, "ACK low or REQ high at EN low");
+    EN = 1'b0;
+    #(SETTLE_NS);
+    check(!BEN && !RDY && !REQ && !ACK && !SOFT && SELA && SELB,
+          "EN low with ACK high does not reset at once");
+    at(seconds() + 1e-3 + OFFSET);
     EN = 1'b1;
 
     // burst of RANGE changes of 50 ns to 250 us, ending in range B
-    t_last = 340e-3 + OFFSET;
+    wait_ack(1'b1, "no ACK before the burst");
+    wait_ack(1'b0, "ACK did not fall before the burst");
+    at(whole_ms(seconds() + 1e-3) + OFFSET);
+    RANGE = 1'b0;
+    t_last = whole_ms(seconds() + 5e-3) + OFFSET;
     at(t_last);
     for (int edge_count = 0; edge_count < 41; edge_count++) begin
       RANGE  = !RANGE;
@@ -403,7 +483,7 @@ module bielec_tb;
     t_last = seconds();
     check(RANGE, "the burst did not end in range B");
 
-    at(t_last + T_ACK_ON + T_WINDOW + 2e-3);
+    at(t_last + T_ACK_OFF + T_ACK_ON + T_WINDOW + 2e-3);
     measure(gain_b2, mean_b2);
     check_gain(gain_b2, CT_A + CT_B, "range B after the burst");
     check(magnitude(mean_b2) <= MAX_SETTLED,

@@ -6,6 +6,7 @@ import fnmatch
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,9 @@ import pytest
 import ctrl_spice
 import measure
 from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tb"))
+import spice_verilog  # noqa: E402
 
 NETLIST = ROOT / "build" / "bielec_ctrl.spice"
 STEP = 100e-9
@@ -118,7 +122,15 @@ def buffer(source, sink):
 def test_writer_connects_power_pins():
     pins, lines = ctrl_spice.convert(yosys_module({"b": buffer(2, 3)}), "bielec_ctrl", WRITER_PINS)
     assert pins == ["EN", "BEN", "VDD", "VSS"]
-    assert lines == ["X1 EN VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1"]
+    assert lines == ["Xb EN VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1"]
+
+
+def test_writer_keeps_plain_names():
+    module = yosys_module({"$abc$1": buffer(2, 5), "kept": buffer(5, 3)})
+    module["modules"]["bielec_ctrl"]["netnames"] = {"$auto$5": {"bits": [5]}, "middle": {"bits": [5]}}
+    _, lines = ctrl_spice.convert(module, "bielec_ctrl", WRITER_PINS)
+    assert lines == ["X1 EN VSS VSS VDD VDD middle sky130_fd_sc_hd__buf_1",
+                     "Xkept middle VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1"]
 
 
 @pytest.mark.parametrize("cells, message", [
@@ -135,6 +147,47 @@ def test_writer_connects_power_pins():
 def test_writer_rejects_bad_netlists(cells, message):
     with pytest.raises(ctrl_spice.NetlistError, match=message):
         ctrl_spice.convert(yosys_module(cells), "bielec_ctrl", WRITER_PINS)
+
+
+# -----------------------------------------------------------------------------
+# SPICE netlist to Verilog for the logic benches
+# -----------------------------------------------------------------------------
+
+CELLS_TEXT = """
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__dlrtp_1 D GATE RESET_B VGND VNB VPB VPWR Q
+.ends
+"""
+
+
+def test_verilog_keeps_instances_and_probes_latches():
+    netlist = """* test
+.subckt bielec_ctrl EN RDY BEN REQ VDD VSS
+X1 EN VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1
+Xrequest_latch EN RDY EN VSS VSS VDD VDD REQ sky130_fd_sc_hd__dlrtp_1
+.ends bielec_ctrl
+"""
+    module, storage = spice_verilog.convert(netlist, CELLS_TEXT, "bielec_ctrl")
+    assert "module bielec_ctrl (EN, RDY, BEN, REQ);" in module
+    assert "  output wire REQ;" in module and "  input wire RDY;" in module
+    assert "  sky130_fd_sc_hd__buf_1 X1 (.A(EN), .X(BEN));" in module
+    assert "  sky130_fd_sc_hd__dlrtp_1 request_latch (.D(EN), .GATE(RDY), .RESET_B(EN), .Q(REQ));" in module
+    macros = spice_verilog.probes("bielec_ctrl", storage)
+    assert "`define BIELEC_CTRL_STORED 1" in macros
+    assert "`define BIELEC_CTRL_STATE(p) {p.REQ}" in macros
+    assert "force p.request_latch.RESET_B = 1'b1;" in macros
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 EN VDD VSS VDD VDD BEN sky130_fd_sc_hd__buf_1", "pin VGND on VDD"),
+    ("X1 EN VSS VSS VDD VDD sky130_fd_sc_hd__buf_1", "nets for the 6 pins"),
+    ("X1 EN VSS VSS VDD VDD BEN sky130_fd_sc_hd__inv_1", "not a kit cell"),
+])
+def test_verilog_rejects_bad_netlists(line, message):
+    netlist = f".subckt bielec_ctrl EN BEN VDD VSS\n{line}\n.ends\n"
+    with pytest.raises(spice_verilog.NetlistError, match=message):
+        spice_verilog.convert(netlist, CELLS_TEXT, "bielec_ctrl")
 
 
 # -----------------------------------------------------------------------------
@@ -201,8 +254,11 @@ wrdata ctrl.dat ben sela selb
 # Release request in ngspice
 # -----------------------------------------------------------------------------
 
-# Inputs as (time in us, EN, RANGE, RDY, ACK), each held until the next row;
-# each check is (time in us, expected REQ).
+# Inputs as (time in units of SLOT, EN, RANGE, RDY, ACK), each held until the
+# next row; each check is (time in units of SLOT, expected REQ). The seen
+# latches capture for the whole of ACK, so a step of 1 ns is enough.
+SLOT = 100e-9
+MAX_STEP = 1e-9
 SEQUENCE = [
     (0.0, 0, 0, 0, 0),
     (1.0, 1, 0, 0, 0),
@@ -212,12 +268,13 @@ SEQUENCE = [
     (7.0, 1, 1, 1, 0),
     (7.1, 1, 0, 1, 0),
     (9.0, 1, 0, 1, 1),
-    (10.0, 1, 0, 1, 0),
-    (12.0, 1, 1, 1, 0),
-    (13.0, 0, 1, 1, 0),
-    (14.0, 0, 1, 0, 0),
-    (15.0, 1, 1, 0, 0),
-    (16.0, 1, 1, 1, 0),
+    (9.5, 1, 1, 1, 1),
+    (10.0, 1, 1, 1, 0),
+    (12.0, 1, 0, 1, 0),
+    (13.0, 0, 0, 1, 0),
+    (14.0, 0, 0, 0, 0),
+    (15.0, 1, 0, 0, 0),
+    (16.0, 1, 0, 1, 0),
 ]
 CHECKS = [
     (0.9, 0),    # EN low holds REQ reset
@@ -225,10 +282,10 @@ CHECKS = [
     (3.9, 1),    # RDY rising requests a release
     (4.9, 0),    # ACK clears it
     (6.9, 0),    # and it stays clear
-    (8.9, 1),    # a 100 ns RANGE pulse is caught
-    (9.9, 0),
-    (11.9, 0),
-    (12.9, 1),   # a change to range B
+    (8.9, 1),    # a RANGE pulse of a tenth of a slot is caught
+    (9.9, 0),    # a change while ACK is high raises no request
+    (11.9, 0),   # nor once ACK has fallen
+    (12.9, 1),   # a change after ACK has fallen requests
     (13.9, 0),   # EN dropping resets REQ at once
     (15.9, 0),   # EN back, RDY still low: no request
     (17.9, 1),   # RDY rising again
@@ -239,7 +296,7 @@ def sequence_pwl(column):
     points = []
     for index, row in enumerate(SEQUENCE):
         level = VDD * row[column]
-        time = row[0] * 1e-6
+        time = row[0] * SLOT
         if index and SEQUENCE[index - 1][column] != row[column]:
             points.append((time, VDD * SEQUENCE[index - 1][column]))
             points.append((time + EDGE, level))
@@ -266,7 +323,7 @@ CREQ   req   0 5f
 
 .control
 set num_threads=1
-tran 1n 18u
+tran 1n {18 * SLOT:g} 0 {MAX_STEP:g}
 let req = v(req)
 set wr_singlescale
 set wr_vecnames
@@ -281,6 +338,6 @@ wrdata ctrl.dat req
 
     data = measure.read_table(tmp_path / "ctrl.dat", "time", ["req"])
     for time, high in CHECKS:
-        level = float(np.interp(time * 1e-6, data["time"], data["req"]))
+        level = float(np.interp(time * SLOT, data["time"], data["req"]))
         target = VDD if high else 0.0
-        assert abs(level - target) < 0.1 * VDD, f"REQ at {time} us is {level:.3f} V"
+        assert abs(level - target) < 0.1 * VDD, f"REQ at {time} slots is {level:.3f} V"

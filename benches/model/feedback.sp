@@ -69,8 +69,11 @@ alter vsela dc = $&vs
 alter vselb dc = 0
 
 * R_p from a 1 mV step on each input, gmin cut twice to show it no longer
-* counts; the leakage itself is far below the default gmin
-option gminfactor=2
+* counts; the leakage itself is far below the default gmin. At -40 C the
+* current step is some 1e-17 A, so the current tolerance is cut with gmin;
+* at the default abstol the figure moved by up to 29% between the two gmin
+* values from noise alone.
+option gminfactor=2 abstol=1e-24
 foreach g 1e-21 1e-22
   option gmin=$g
   alter vinp dc = $&inp0

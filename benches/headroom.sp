@@ -1,0 +1,106 @@
+bielec headroom: bias lines and current source margins
+*------------------------------------------------------------------------------
+* headroom.sp
+* Bias line levels and current source saturation margins
+*------------------------------------------------------------------------------
+.param rng=0
+.include $ROOT/spice/bielec.spice
+.include $ROOT/benches/harness.spice
+
+* EN high and RANGE from kit inverters
+Ven en_n 0 0
+Xen en_n 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+Vrg rg_n 0 {(1-rng)*vdd}
+Xrg rg_n 0 0 vdd vdd range sky130_fd_sc_hd__inv_1
+
+* quiet microphone
+Cm inp m 5p
+Vm m inn 0
+
+Xdut inp inn outp outn ibias en range vdd 0 bielec
+
+.control
+set num_threads=1
+
+* The inputs are held by leakage alone, so the operating point needs gmin
+* stepping with more iterations than the defaults. The transient operating
+* point that ngspice falls back to is cut to 10 ns, so a failed operating
+* point ends in the cleared state and gives no figure. A longer fallback would
+* end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
+option itl1=1000 itl2=1000
+optran 1 1 1 1n 10n 0
+
+* bias ready, switches as RANGE selects, release off
+* An operating point short of the ready state is solved once more, with the
+* inputs started from an operating point at a higher gmin.
+let ready = 0
+foreach attempt 1 2
+  if ready > 0.5
+    break
+  end
+  if $attempt = 2
+    echo "note: the operating point is not ready; retried from a guess at gmin 1e-11"
+    option gmin=1e-11
+    op
+    let guess_p = v(inp)
+    let guess_n = v(inn)
+    alterparam g_inp = $&guess_p
+    alterparam g_inn = $&guess_n
+    reset
+    option gmin=1e-12
+  end
+  op
+  let vs = v(vdd)
+  let rdy = v(xdut.rdy)
+  let soft = v(xdut.soft)
+  let sela = v(xdut.sela)
+  let selb = v(xdut.selb)
+  let rangeb = v(range) gt vs/2
+  let selok = rangeb*(selb gt 0.9*vs)*(sela lt 0.1*vs) + (1-rangeb)*(sela gt 0.9*vs)*(selb lt 0.1*vs)
+  let ready = (rdy gt 0.9*vs)*(soft lt 0.1)*selok
+end
+echo "rdy_v = $&rdy"
+echo "soft_v = $&soft"
+echo "sela_v = $&sela"
+echo "selb_v = $&selb"
+
+if ready > 0.5
+  * bias lines from their rails
+  let pb_mv = 1000*v(xdut.pb)
+  let nb_mv = 1000*(v(vdd)-v(xdut.nb))
+  echo "pb_mv = $&pb_mv"
+  echo "nb_mv = $&nb_mv"
+
+  * Named current sources, as the kit's device inside each instance. The
+  * series stacks of the ready delay and the release timer are left out,
+  * because their drains swing with the logic and sit in triode at rest.
+  set sources = ( xbias.xmpbsink1.msky130_fd_pr__nfet_01v8 xbias.xmpbsink2.msky130_fd_pr__nfet_01v8 )
+  set sources = ( $sources xbias.xmvrefsrc.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xstage2.xsp.msky130_fd_pr__pfet_01v8 xstage2.xsn.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xstage2.xkp.msky130_fd_pr__nfet_01v8 xstage2.xkn.msky130_fd_pr__nfet_01v8 )
+  set sources = ( $sources xout.xfp.msky130_fd_pr__pfet_01v8 xout.xfn.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xout.xc0p.msky130_fd_pr__pfet_01v8 xout.xc0n.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xout.xcsp.msky130_fd_pr__pfet_01v8 xout.xcsn.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xout.xbp.msky130_fd_pr__pfet_01v8 xout.xbn.msky130_fd_pr__pfet_01v8 )
+  set sources = ( $sources xcmfb.xtp.msky130_fd_pr__pfet_01v8 xcmfb.xtn.msky130_fd_pr__pfet_01v8 )
+
+  * smallest V_DS less V_DSAT
+  let margin_mv = 1e6
+  set worst = "none"
+  foreach device $sources
+    let vds = abs(@m.xdut.{$device}[vds])
+    let vdsat = abs(@m.xdut.{$device}[vdsat])
+    let room = 1000*(vds-vdsat)
+    echo "source $device: vds $&vds V, vdsat $&vdsat V"
+    if room < margin_mv
+      let margin_mv = room
+      set worst = $device
+    end
+  end
+  echo "margin_mv = $&margin_mv"
+  echo "note: smallest margin at $worst"
+else
+  echo "note: the operating point is not ready; no figures"
+end
+.endc
+.end

@@ -35,14 +35,16 @@ The input is biased by the specification's anti-parallel diode-connected pfets (
 n-well on F), which carry only leakage. Beside them, each side has two equal release channels (nfet,
 W=0.42 um, L=16 um, isolated p-well on F) from the input to F and to X, the bottom plate of Ct_B. They
 conduct only during the release window, which the control logic requests on RDY rising and on every
-change of the range switches. The timer in bielec_bias then lowers the channels' conductance over 70 to
-105 ms (bench window) and drives SOFT to VSS, so charge stored on Ct by a mode change under sound is
-drained without storing the tone again.
+change of the range switches. The request and the timer's acknowledge form a four-phase handshake:
+REQ resets the timer, ACK rises as a full-swing level once the timer is at its on level, REQ falls on
+ACK, and ACK falls several microseconds after REQ. The timer in bielec_bias then lowers the channels'
+conductance over 70 to 105 ms (bench window) and drives SOFT to VSS, so charge stored on Ct by a mode
+change under sound is drained without storing the tone again.
 
 The design departs from the architecture (bielec architecture, sections 4 and 5) in two places. Cc is
 driven from F through a pfet_01v8_lvt source follower (W=100 um, L=0.5 um) in place of Cc with a series
 Rz, because the plain Cc fed G forward into F and the loop rang at each clip edge. The supply current
-is 111.7 uA at tt, above the architecture's budget of 80 uA and within the specification's 180 uA.
+is 112.1 uA at tt, above the architecture's budget of 85 uA and within the specification's 180 uA.
 
 R1 is res_high_po W=1.41 um in two straight segments of 40.25 um (80.5 um), 19.10 kOhm at tt in the
 model bench's block run, where the specification gives 18.5 kOhm. Its length was re-centred on the extracted core so that the
@@ -51,78 +53,116 @@ and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/bielec.toml`. Every bench except window, model, rtl
-and flow simulates the amplifier with the core extracted from its layout and the other blocks from
-their SPICE netlists. Bench window runs bielec_bias and bielec_ctrl alone from their netlists
-(schematic), without the amplifier. Bench model takes the real-number model's parameters from block
-runs with the same netlists and compares the model with the whole amplifier. Bench rtl runs the logic
-bench around the model (model figures), and bench flow takes the control logic through the stock
-OpenROAD flow on sky130hd. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot
-(ff, 1.98 V, 85 C, low R and C). Values are given as tt / slow_cold / fast_hot, and a row with several
-cases (range, tone, pulse width or change time) gives the worst of them at each corner.
+The figures below come from `signoff run signoff/bielec.toml` on commit d8dfdcf in a clean clone, except
+where a row names another run. Every bench except window, model, rtl and flow simulates the amplifier
+with the core extracted from its layout and the other blocks from their SPICE netlists. Bench window
+runs bielec_bias and bielec_ctrl alone from their netlists (schematic), with PB, NB and SOFT loaded as
+the amplifier loads them. Bench model takes the real-number model's parameters from block runs with
+the same netlists and compares the model with the whole amplifier. Bench rtl runs the logic benches
+on the RTL and on the synthesised netlist (model and logic figures), and bench flow takes the control
+logic through the stock OpenROAD flow on sky130hd. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Values are given as tt /
+slow_cold / fast_hot, and a row with several cases (range, tone, pulse width, case or change time)
+gives the worst of them at each corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1046 / 0.1642 mA/V | ac |
-| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 5.906 / 6.432 / 5.722 uV rms | noise |
-| noise_stretch, at tt (stretch) | at most 8 uV rms | 5.906 uV rms | noise |
-| psrr, worst of 30 seeds at tt | at least 46 dB | 83.11 dB | psrr |
-| ratio, range B over range A | 0.49 to 0.51 | 0.5037 / 0.5036 / 0.5042 | ac |
-| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 | ac |
-| offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.322 to +0.365 uA | offset |
-| pm_dm, worse range | at least 45 deg | 86.46 / 86.20 / 87.17 deg | stab |
-| pm_cmi, worse range | at least 45 deg | 90.56 / 96.12 / 86.48 deg | stab |
-| pm_cmo, worse range | at least 45 deg | 72.78 / 74.73 / 73.07 deg | stab |
-| idd, at tt | at most 180 uA | 111.7 uA | idd |
+| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1047 / 0.1644 mA/V | ac |
+| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 5.916 / 6.436 / 5.621 uV rms | noise |
+| noise_stretch, at tt (stretch) | at most 8 uV rms | 5.916 uV rms | noise |
+| psrr, worst of 30 seeds at tt | at least 46 dB | 79.10 dB | psrr |
+| psrr_corners, nominal | at least 46 dB | 98.00 / 98.38 dB (slow_cold / fast_hot) | psrr |
+| ratio, range B over range A | 0.49 to 0.51 | 0.5037 / 0.5036 / 0.5041 | ac |
+| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 over 29 seeds; seed 24 gave no figure (see below) | ac |
+| offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.275 to +0.249 uA | offset |
+| pm_dm, worse range | at least 45 deg | 86.36 / 86.08 / 86.56 deg | stab |
+| pm_cmi, worse range | at least 45 deg | 90.19 / 95.80 / 84.54 deg | stab |
+| pm_cmo, worse range | at least 45 deg | 75.14 / 75.70 / 80.72 deg | stab |
+| stab_closed_loop, both ranges | within 0.5% | 0.0034 / -0.00023 / 0.00009 % | stab |
+| idd, at tt | at most 180 uA | 112.1 uA | idd |
 | fhp, range A high-pass corner | at most 100 Hz | 0.326 / 0.278 / 5.89 Hz | ac |
-| startup, worse range | at most 5 ms | 0.1185 / 0.000915 / 0.000962 ms | startup |
+| startup, worse range | at most 5 ms | 0.1150 / 0.1110 / 0.1170 ms | startup |
 | func_typ, range A transfer in a transient at tt | 0.1215 to 0.1485 mA/V | 0.1282 mA/V | func |
-| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5068 / 0.5072 / 0.5078 | func |
-| thd_stretch, full scale, worse range (stretch) | at most 1% | 0.00968 / 0.00996 / 0.0195 % | thd |
-| vfi, largest F to INP difference | within 10 mV | 0.000146 / 0.000786 / 0.0000398 mV | ac |
-| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0255 / -0.00619 / -0.0168 uA | toneon |
-| toneon_closed, after the window has closed | within 1 uA | -0.00227 / -0.00424 / 0.00973 uA | toneon |
-| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | 0.0230 / -0.0418 / 0.0547 uA | toneon |
-| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0231 / -0.00594 / -0.00696 uA | rangeab |
-| rangeab_closed | within 1 uA | 0.00534 / 0.00339 / -0.00907 uA | rangeab |
-| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0160 / -0.00439 / -0.00451 uA | rangeba |
-| rangeba_closed | within 1 uA | 0.00534 / 0.00333 / 0.00205 uA | rangeba |
-| overrange_ring, worse range | at most 0.2 uA | 0.0591 / 0.0827 / 0.0282 uA | overrange |
-| leak_port, stated port leakage into INP alone | within 1 uA | 0.634 / not measured / 0.688 uA | leak |
-| leak_gmin, change with gmin cut tenfold | at most 5% | 0.828 / not measured / 0.0547 % | leak |
-| leak_rp, R_p of the INP side | at least 6 GOhm | 3104 / not measured / 7.96 GOhm | leak |
-| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.30 (missed) / not measured / 0.419 uA | leak |
-| window_length, from the last change | at least 50 ms | 85.10 / 102.8 / 69.84 ms | window |
-| window_restart, timer at the acknowledge | at most 10 mV | 2.009 / 1.146 / 1.443 mV | window |
-| window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 61.91 ms | window |
-| stab_closed_loop, both ranges | within 0.5% | -8.2e-7 / 8.0e-7 / 0.0231 % | stab |
-| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.077 / -0.074 / -0.070 % | model |
-| model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1289 / 0.1045 / 0.1641 mA/V | model |
-| rtl_icarus, failed checks of the logic bench | none | 0 | rtl |
-| rtl_verilator, failed checks of the logic bench | none | 0 | rtl |
-| rtl_reset, unknown outputs after reset | none | 0 | rtl |
+| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5068 / 0.5073 / 0.5075 | func |
+| thd_stretch, full scale, worse range (stretch) | at most 1% | 0.0100 / 0.0096 / 0.0192 % | thd |
+| vfi, largest F to INP difference, gmin cut, both ranges | within 10 mV | 0.0240 / open / 0.00016 mV | leak |
+| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0253 / -0.0053 / -0.0230 uA | toneon |
+| toneon_closed, after the window has closed | within 1 uA | -0.0054 / 0.0052 / 0.0034 uA | toneon |
+| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | -0.0327 / -0.0448 / 0.0503 uA | toneon |
+| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0225 / -0.0048 / -0.0097 uA | rangeab |
+| rangeab_closed | within 1 uA | 0.0019 / 0.0019 / 0.0094 uA | rangeab |
+| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0154 / -0.0036 / -0.0062 uA | rangeba |
+| rangeba_closed | within 1 uA | 0.0020 / 0.0018 / 0.0096 uA | rangeba |
+| overrange_ring, worse range | at most 0.2 uA | 0.0584 / 0.0772 / 0.0308 uA | overrange |
+| leak_port, stated port leakage into INP alone | within 1 uA | 0.633 / open / 0.689 uA | leak |
+| leak_gmin, change with gmin cut tenfold | at most 5% | 0.777 / 957 (open) / 0.0557 % | leak |
+| leak_rp, R_p of the INP side | at least 6 GOhm | 3077 / open / 7.96 GOhm | leak |
+| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.30 (missed) / open / 0.42 uA | leak |
+| headroom_pb, PB above VSS | at least 200 mV | 477.3 / 215.5 / 733.4 mV | headroom |
+| headroom_nb, NB below VDD | at least 200 mV | 983.9 / 767.0 / 1199 mV | headroom |
+| headroom_margin, smallest V_DS less V_DSAT of a named source | at least 100 mV | 294.2 / 172.1 / 160.7 mV | headroom |
+| window_length, from the last change | at least 50 ms | 84.49 / 101.96 / 69.44 ms | window |
+| window_restart, timer at the acknowledge | at most 10 mV | 1.91 / 1.23 / 2.71 mV | window |
+| window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 64.31 ms | window |
+| window_requests, falls of REQ less requests, eight cases | 0 | 0 / 0 / 0 | window |
+| window_ack_peak, lowest ACK peak | at least 90% of VDD | 100.2 / 100.3 / 100.2 % | window |
+| window_ack_high, shortest ACK above 0.9 VDD | at least 1 us | 8.15 / 9.91 / 7.11 us | window |
+| window_latch, latch output from its rail | at most 10% | 4.5e-7 / 5.7e-7 / 4.9e-6 % | window |
+| window_*_mismatch_hot, 30 seeds at fast_hot | as above | 0, 100.0 %, 6.82 us, 1.3e-5 % | window |
+| window_*_mismatch_cold, 30 seeds at slow_cold | as above | 0, 100.0 %, 9.70 us, 6.0e-7 % (after the fix below) | window |
+| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.077 / -0.074 / -0.068 % | model |
+| model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1289 / 0.1046 / 0.1643 mA/V | model |
+| rtl_icarus, rtl_verilator, failed checks of the logic benches | none | 0, 0 | rtl |
+| rtl_netlist, failed checks on the synthesised netlist | none | 0 | rtl |
+| rtl_reset, unknowns after reset, RTL and netlist | none | 0 | rtl |
 | flow_violations, routing DRC and antenna | none | 0 | flow |
-| flow_setup, worst setup slack, slow and fast | at least 0 ns | 57.77 ns | flow |
-| flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.174 ns | flow |
+| flow_setup, worst setup slack, slow and fast | at least 0 ns | 57.55 ns | flow |
+| flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.147 ns | flow |
+| flow_equiv, unproven equivalences, routed against simulated | none | 0 | flow |
 
-The run ended with SIGNOFF OPEN. Every row that failed is on the pending list (signoff/pending). The
-leakage rows at slow_cold give no figure, because ngspice finds no operating point at -40 C with gmin
-below the leakage pfets' conductance. The 0.9 pA case is a listed miss at tt, because the
-specification's leakage pfets pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage limit
-is therefore stated per corner, 4 fA at 27 C and 1.5 pA at 85 C. The range A high-pass corners at tt
-and slow_cold are set by ngspice's gmin in bench ac and are upper bounds. With gmin cut, the model
-bench's R_p gives 0.0123 Hz at tt. The four planted faults (two in circuits, one in the layout, one
-in the logic) were each caught.
+That run took 35.1 minutes of wall time on 8 cores and ended with SIGNOFF FAIL. Five items failed
+that were not on the pending list. Each was worked on after the run and run again alone by `signoff
+sim` on the changed bench (schematic with the extracted core, except bench window):
+
+- ratio_mismatch: seed 24 found no ready operating point in range B. Bench ac now also tries first
+  guesses of 0.45, 0.5 and 0.6 V, but a rerun of the 30 seeds still found none for seed 24, so the
+  row stands on the pending list with a 'tool:' reason. The other 29 seeds give 0.5036 to 0.5037.
+- pm_dm, pm_cmi, pm_cmo and stab_closed_loop at slow_cold: the probed copy of bench stab found no
+  ready operating point from its first guess of 0.4 V, where the inputs sit near 0.5 V. With the same
+  guesses of 0.5 V and 0.6 V the rerun at slow_cold gave the figures in the table.
+- window_*_mismatch_cold: in 15 of 30 seeds at slow_cold ACK never rose, because the acknowledge
+  compared the timer against 90% of its on level and mismatch kept half the seeds below it. It now
+  trips at 80%. A rerun of the 30 seeds (case 1) acknowledged every request, with the request latch's
+  power-up state during the supply ramp no longer read as a request's fall.
+- The planted fault mo2_half_width: bench model stopped at slow_cold on its R_p gmin check, which
+  moved by 29% from current noise, before model_gm_a was judged. The R_p operating points now run with
+  abstol at 1e-24 A.
+
+The figures of those rows in the table come from the reruns. The other window rows are the sign-off
+run's, made with the 90% comparator. Runs of the eight cases and the whole window at tt and fast_hot
+with the 80% comparator were clean, with windows of 85.52 and 69.90 ms and restart figures of 4.35
+and 5.81 mV (bench window, schematic). Every other failed row is on the pending list
+(signoff/pending). At -40 C no leakage figure is free of ngspice's gmin: no operating
+point converges with gmin below 1e-16 S, no transient starts below it, and the settles at 1e-15 S
+and 1e-16 S differ by 957%, so leak_port_cold, leak_gmin_cold, leak_rp_cold and vfi_cold stand open
+with that reason. The 0.9 pA case is a listed miss at tt, because the specification's leakage pfets
+pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage limit is therefore stated as 4 fA
+at 27 C and 1.5 pA at 85 C. The range A high-pass corners at tt and slow_cold are set by ngspice's
+gmin in bench ac and are upper bounds. With gmin cut, the model bench's R_p gives 0.0123 Hz at tt.
+The planted faults are two in circuits, one in the layout and four in the logic and its flow.
 
 Four crossing corners, in which supply or the passives move against the transistors, were run outside
-sign-off with the extracted core (bielec crossing corners). transfer_a misses at two of them, at
-0.09735 mA/V with ff at 85 C and the passives high and at 0.1764 mA/V with ss at -40 C and the passives
-low. The two differ by a factor of 1.81 where the window spans 1.67, so no R1 holds both, and the miss
-stands on the pending list as crossing_transfer_a.
+sign-off with the extracted core (bielec crossing corners). After the headroom change, bench ac was
+run again at the four crossings (schematic with the extracted core). transfer_a misses at two of them,
+at 0.0974 mA/V with ff at 85 C and the passives high and at 0.1765 mA/V (range A) with ss at -40 C and
+the passives low, where range B found no ready operating point. The two differ by a factor of 1.81
+where the window spans 1.67, so no R1 holds both, and the miss stands on the pending list as
+crossing_transfer_a.
 
-The core alone is judged by `signoff run signoff/bielec_core.toml`, which ended with SIGNOFF PASS.
-It passes Magic DRC with no violation and netgen LVS (24 devices and 12 ports match), and the ratio
-of the extracted core (core_ratio) is 0.50108 to 0.50131 over the three corners.
+The core alone is judged by `signoff run signoff/bielec_core.toml`, which the clean-clone run did not
+reach, because `make test` stops at the first configuration that fails. The core is unchanged since
+its last run, which passed Magic DRC with no violation and netgen LVS (24 devices and 12 ports match),
+with a ratio of the extracted core (core_ratio) of 0.50108 to 0.50131 over the three corners.
 
 ## 3. Layout
 
