@@ -27,6 +27,7 @@ set num_threads=1
 * point that ngspice falls back to is cut to 10 ns, so a failed operating
 * point ends in the cleared state and gives no figure. A longer fallback would
 * end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
+* reset drops every option, so both lines follow each reset again.
 option itl1=1000 itl2=1000
 optran 1 1 1 1n 10n 0
 let fstart = 0.01
@@ -38,6 +39,8 @@ let ok = vector(2)
 foreach r 0 1
   alterparam rng=$r
   reset
+  option itl1=1000 itl2=1000
+  optran 1 1 1 1n 10n 0
 
   * bias ready, switches as RANGE selects, release off
   * An operating point short of the ready state is solved again: from the
@@ -58,6 +61,8 @@ foreach r 0 1
       alterparam g_inp = $&guess_p
       alterparam g_inn = $&guess_n
       reset
+      option itl1=1000 itl2=1000
+      optran 1 1 1 1n 10n 0
       option gmin=1e-12
     end
     if ($attempt = 3) & ($r = 1)
@@ -65,6 +70,8 @@ foreach r 0 1
       alterparam g_inp = $inp_a
       alterparam g_inn = $inn_a
       reset
+      option itl1=1000 itl2=1000
+      optran 1 1 1 1n 10n 0
     end
     if ($attempt ge 4) & ($attempt le 6)
       let guess = 0.45 + 0.05*($attempt - 4) + 0.025*($attempt - 4)*($attempt - 5)
@@ -72,11 +79,14 @@ foreach r 0 1
       alterparam g_inp = $&guess
       alterparam g_inn = $&guess
       reset
+      option itl1=1000 itl2=1000
+      optran 1 1 1 1n 10n 0
     end
     if $attempt = 7
       echo "note: the operating point is not ready; retried with finer gmin steps"
-      option gminfactor=2
       reset
+      option itl1=1000 itl2=1000 gminfactor=2
+      optran 1 1 1 1n 10n 0
     end
     op
     let vs = v(vdd)

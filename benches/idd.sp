@@ -29,6 +29,7 @@ set num_threads=1
 * point that ngspice falls back to is cut to 10 ns, so a failed operating
 * point ends in the cleared state and gives no figure. A longer fallback would
 * end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
+* reset drops every option, so both lines follow each reset again.
 option itl1=1000 itl2=1000
 optran 1 1 1 1n 10n 0
 
@@ -49,6 +50,8 @@ foreach attempt 1 2
     alterparam g_inp = $&guess_p
     alterparam g_inn = $&guess_n
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
     option gmin=1e-12
   end
   op

@@ -21,8 +21,8 @@ Ilkn 0 inn dc 0
 * At -40 C the inputs settle by a transient, and INP takes its leakage from a
 * schedule: quiet for 2 ts, the stated limit for ts, a step of 20 aA for ts to
 * find R_p, then 0.9 pA ramped in over 300 s. The first level is longer because
-* the inputs settle from the operating point with a time constant of some
-* 5000 s. A step of 0.9 pA stopped the transient on a time step too small.
+* the inputs settle from the operating point over some 2e4 s. A step of 0.9 pA
+* stopped the transient on a time step too small.
 .param ts=2e4 ilk_cold=5e-18 ilk_step=20e-18
 Ilkp 0 inp dc 0 pwl(0 0 {2*ts} 0 {2*ts+1} {ilk_cold} {3*ts} {ilk_cold} {3*ts+1} {ilk_step}
 + {4*ts} {ilk_step} {4*ts+300} 0.9p)
@@ -64,6 +64,7 @@ echo "soft_v = $&soft_v"
 echo "sela_v = $&sela_v"
 echo "selb_v = $&selb_v"
 set good = "$&ready"
+set rng_b = "$&rangeb"
 
 * gmin at least a thousand times below the pfets' own conductance, about
 * 1.5e-10 S at 85 C and 4e-13 S at 27 C, then cut tenfold again. The stated
@@ -233,11 +234,15 @@ end
 
 * ------------------------------------------------------- -40 C settle --
 
-* ngspice keeps the gmin that a transient starts with, even when the option is
-* changed at a stop before resuming, and neither an operating point nor a
-* transient starts at -40 C with gmin below 1e-16 S. The settle therefore runs
-* twice from its own operating point, at 1e-15 S and at 1e-16 S, and the
-* figures come from the second. Every level is read just before it ends.
+* No operating point converges at -40 C with gmin below about 1e-16 S, and a
+* transient keeps the gmin that its operating point started with. The settle
+* therefore starts from the operating point at 1e-15 S as initial conditions
+* (uic), in a copy of this deck written by scripts/ic_deck.awk with gmin cut
+* to 1e-19 S, and again with 1e-20 S for the tenfold check. The model's
+* internal body nodes cannot be named in .ic, start at 0 V and settle within
+* the first steps; the maximum step of 10 s keeps ngspice's smallest step,
+* a fixed share of it, below what those first steps need. The figures come
+* from the run at 1e-20 S. Every level is read just before it ends.
 if ($good = 1) & ($cold = 1)
   let ts = 2e4
   let t_end = 4*ts + 1000
@@ -248,17 +253,29 @@ if ($good = 1) & ($cold = 1)
   set t_q = "$&t_q"
   set t_s = "$&t_s"
   set t_r = "$&t_r"
-  option method=gear
-  foreach g 1e-15 1e-16
-    option gmin=$g
-    op
-    let ok = (v(xdut.rdy) gt 0.9*v(vdd))*(v(xdut.soft) lt 0.1)*$good
-    set good = "$&ok"
-    tran 1 $t_end 0 2e3
+  option gmin=1e-15
+  op
+  print all > cold_ic.txt
+  let ok = (v(xdut.rdy) gt 0.9*v(vdd))*(v(xdut.soft) lt 0.1)*$good
+  set good = "$&ok"
+end
+if ($good = 1) & ($cold = 1)
+  foreach g 1e-19 1e-20
+    shell awk -v kind=ic -v gmin=$g -v out=cold.cir -f $ROOT/scripts/ic_deck.awk cold_ic.txt run.sp
+    source cold.cir
+    option method=gear
+    save v(inp) v(inn) v(xdut.fp) v(xdut.fn) v(vdd) v(xdut.rdy) v(xdut.soft) v(xdut.sela) v(xdut.selb) i(vload)
+    save @m.xdut.xinbias.xlpr.msky130_fd_pr__pfet_01v8[id] @m.xdut.xinbias.xlpf.msky130_fd_pr__pfet_01v8[id]
+    save @m.xdut.xinbias.xrpf.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.xinbias.xrpf.msky130_fd_pr__nfet_01v8[id]
+    tran 1 $t_end 0 10 uic
 
     * the run must end ready, with the release channels off
     let n = length(time) - 1
-    let ok = (time[n] gt 0.99*$t_end)*(v(xdut.rdy)[n] gt 0.9*v(vdd)[n])*(v(xdut.soft)[n] lt 0.1)*$good
+    let vs_n = v(vdd)[n]
+    let sela_n = v(xdut.sela)[n] gt 0.5*vs_n
+    let selb_n = v(xdut.selb)[n] gt 0.5*vs_n
+    let sel_n = $rng_b*selb_n*(1 - sela_n) + (1 - $rng_b)*sela_n*(1 - selb_n)
+    let ok = (time[n] gt 0.99*$t_end)*(v(xdut.rdy)[n] gt 0.9*vs_n)*(v(xdut.soft)[n] lt 0.1)*sel_n*$good
     set good = "$&ok"
 
     let vfip = v(inp) - v(xdut.fp)
@@ -277,9 +294,11 @@ if ($good = 1) & ($cold = 1)
     let iq_g = 1e6*io_q
     let ios09_g = 1e6*load[n]
     let vfi09_g = 1000*vfip[n]
-    if $g = 1e-15
+    if $g = 1e-19
       set rp_a = "$&rp"
       set ios_a = "$&ios_g"
+      set vfi_a = "$&vfi_g"
+      set ios09_a = "$&ios09_g"
     else
       set rp_p0 = "$&rp"
       set ios = "$&ios_g"
@@ -288,10 +307,27 @@ if ($good = 1) & ($cold = 1)
       set vfi09 = "$&vfi09_g"
     end
     echo "note: -40 C settle at gmin $g S: quiet load current $&iq_g uA, F to INP $&vp_q V and $&vn_q V, R_p $&rp Ohm from a 20 aA step"
+    * the currents at INP at the quiet level: the leakage pfets' channels, and
+    * the channel and drain junction of the release channel INP to F
+    let c_lpr = @m.xdut.xinbias.xlpr.msky130_fd_pr__pfet_01v8[id]
+    let c_lpf = @m.xdut.xinbias.xlpf.msky130_fd_pr__pfet_01v8[id]
+    let c_rpj = @m.xdut.xinbias.xrpf.msky130_fd_pr__nfet_01v8[ibd]
+    let c_rpd = @m.xdut.xinbias.xrpf.msky130_fd_pr__nfet_01v8[id]
+    meas tran i_lpr find c_lpr at=$t_q
+    meas tran i_lpf find c_lpf at=$t_q
+    meas tran i_rpj find c_rpj at=$t_q
+    meas tran i_rpd find c_rpd at=$t_q
+    echo "note: -40 C settle at gmin $g S, currents at INP (A): leakage pfets $&i_lpr and $&i_lpf, release channel INP to F $&i_rpd in its channel and $&i_rpj in its drain junction"
   end
 end
 if ($good = 1) & ($cold = 1)
-  let shift = 100*max(abs($ios/$ios_a - 1), abs($rp_p0/$rp_a - 1))
+  let shift_v = 100*abs($vfi/$vfi_a - 1)
+  let shift_i = 100*max(abs($ios/$ios_a - 1), abs($ios09/$ios09_a - 1))
+  let shift_r = 100*abs($rp_p0/$rp_a - 1)
+  let shift = max(max(shift_v, shift_i), shift_r)
+  set shift_v = "$&shift_v"
+  set shift_i = "$&shift_i"
+  set shift_r = "$&shift_r"
   set shift = "$&shift"
   set limit = 5e-18
   echo "note: -40 C settle, the stated port limit is 5 aA into INP"
@@ -315,22 +351,27 @@ if ($good = 1) & ($cold = 0)
   echo "vfi_09pa_mv = $vfi09"
   echo "vfi_mv = $vfi"
 end
-* At -40 C the figures count only where the tenfold cut of gmin moves them by
-* 5% or less; the shift itself is always printed.
+* At -40 C each figure counts only where the tenfold cut of gmin moves it by
+* 5% or less; the largest shift is always printed.
 if ($good = 1) & ($cold = 1)
   echo "gmin_shift_pct = $shift"
-  let valid = $shift le 5
+  echo "note: -40 C shifts between gmin 1e-19 S and 1e-20 S: F to INP $shift_v %, load current $shift_i %, R_p $shift_r %"
+  let valid = $shift_v le 5
   if valid
-    let rp_p = $rp_p0/1e9
+    echo "vfi_mv = $vfi"
+  end
+  let valid = $shift_i le 5
+  if valid
     let stated = 1e15*$limit
-    echo "rp_p_gohm = $&rp_p"
     echo "ileak_stated_fa = $&stated"
     echo "ios_ua = $ios"
     echo "ios_09pa_ua = $ios09"
     echo "vfi_09pa_mv = $vfi09"
-    echo "vfi_mv = $vfi"
-  else
-    echo "note: the -40 C figures move by $shift % between gmin 1e-15 S and 1e-16 S, so they are gmin's; none is printed"
+  end
+  let valid = $shift_r le 5
+  if valid
+    let rp_p = $rp_p0/1e9
+    echo "rp_p_gohm = $&rp_p"
   end
 end
 if $good = 0

@@ -22,6 +22,23 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 * the change time as a node, for the control block
 Vtc tc_s 0 {tc}
 
+*------------------------------------------------------------------------------
+* Fine segments
+*------------------------------------------------------------------------------
+
+* While the gate is high, two 1 fF capacitors driven at 110 kHz in quadrature
+* hold the step below 1 us through their truncation error. The segments cover
+* the settling from the operating point and the change with its handshake at
+* every corner. The window closes at a time that depends on the corner, so the
+* gate is also raised while the bias block's end comparator (live) is on its
+* way down.
+Vfine fine 0 pwl(0 1 20u 1 20.02u 0 {tc-20u} 0 {tc-20u+20n} 1 {tc+1.5m} 1 {tc+1.5m+20n} 0)
+Bgate gate 0 V = max(v(fine), max(0, min(1, 12.5*min(0.75 - v(xdut.xbias.live)/{vdd}, v(xdut.xbias.live)/{vdd} - 0.02))))
+Bsin  fine_s 0 V = v(gate)*sin(2*pi*110e3*time)
+Csin  fine_s 0 1f
+Bcos  fine_c 0 V = v(gate)*cos(2*pi*110e3*time)
+Ccos  fine_c 0 1f
+
 .control
 set num_threads=1
 
@@ -35,11 +52,12 @@ optran 1 1 1 1n 10n 0
 
 * The release logic switches within ns in a run of over 100 ms. Steps above
 * about 1 us let Newton settle a latch or the timer in the wrong state at those
-* edges, so the step is capped there. The latch nodes hold about 1 fC, below
-* the default charge tolerance, and Gear leaves no ringing on the logic.
+* edges, so the fine segments hold the step below 1 us there, and 5 us carries
+* the tone elsewhere. The latch nodes hold about 1 fC, below the default charge
+* tolerance, and Gear leaves no ringing on the logic.
 option method=gear chgtol=1e-16 reltol=1e-4
 
-tran 1u 125m 0 1u
+tran 1u 125m 0 5u
 
 * the run starts from the operating point: bias ready, range B, release off
 let vs = v(vdd)

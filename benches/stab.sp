@@ -66,6 +66,7 @@ set num_threads=1
 * point that ngspice falls back to is cut to 10 ns, so a failed operating
 * point ends in the cleared state and gives no figure. A longer fallback would
 * end with the inputs unsettled, because R_p Ct is seconds or more below 85 C.
+* reset drops every option, so both lines follow each reset again.
 option itl1=1000 itl2=1000
 optran 1 1 1 1n 10n 0
 let pmv = vector(3)
@@ -80,6 +81,8 @@ set allready = 1
 * finer gmin steps
 alterparam mode=0
 reset
+option itl1=1000 itl2=1000
+optran 1 1 1 1n 10n 0
 let ready = 0
 foreach attempt 1 2 3 4 5
   if ready > 0.5
@@ -94,6 +97,8 @@ foreach attempt 1 2 3 4 5
     alterparam g_inp = $&guess_p
     alterparam g_inn = $&guess_n
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
     option gmin=1e-12
   end
   if ($attempt = 3) | ($attempt = 4)
@@ -102,11 +107,14 @@ foreach attempt 1 2 3 4 5
     alterparam g_inp = $&guess
     alterparam g_inn = $&guess
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
   end
   if $attempt = 5
     echo "note: not ready; retried with finer gmin steps"
-    option gminfactor=2
     reset
+    option itl1=1000 itl2=1000 gminfactor=2
+    optran 1 1 1 1n 10n 0
   end
   op
   let vs = v(vdd)
@@ -149,6 +157,8 @@ foreach k 0 1 2
   foreach m 1 2
     alterparam mode=$m
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
     let ready = 0
     foreach attempt 1 2
       if ready > 0.5
@@ -163,6 +173,8 @@ foreach k 0 1 2
         alterparam g_inp = $&guess_p
         alterparam g_inn = $&guess_n
         reset
+        option itl1=1000 itl2=1000
+        optran 1 1 1 1n 10n 0
         option gmin=1e-12
       end
       op
@@ -216,6 +228,8 @@ source top.cir
 alterparam mode=0
 alterparam rng=$range_b
 reset
+option itl1=1000 itl2=1000
+optran 1 1 1 1n 10n 0
 let ready = 0
 foreach attempt 1 2 3 4 5
   if ready > 0.5
@@ -230,6 +244,8 @@ foreach attempt 1 2 3 4 5
     alterparam g_inp = $&guess_p
     alterparam g_inn = $&guess_n
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
     option gmin=1e-12
   end
   if ($attempt = 3) | ($attempt = 4)
@@ -238,11 +254,14 @@ foreach attempt 1 2 3 4 5
     alterparam g_inp = $&guess
     alterparam g_inn = $&guess
     reset
+    option itl1=1000 itl2=1000
+    optran 1 1 1 1n 10n 0
   end
   if $attempt = 5
     echo "note: top netlist not ready; retried with finer gmin steps"
-    option gminfactor=2
     reset
+    option itl1=1000 itl2=1000 gminfactor=2
+    optran 1 1 1 1n 10n 0
   end
   op
   let vs = v(vdd)

@@ -22,18 +22,37 @@ Xdut inp inn outp outn ibias en range vdd 0 bielec
 * the tone frequency as a node, for the control block
 Vtone tone_hz 0 {tone}
 
+*------------------------------------------------------------------------------
+* Fine segments
+*------------------------------------------------------------------------------
+
+* While the gate is high, two 1 fF capacitors driven at 110 kHz in quadrature
+* hold the step below 1 us through their truncation error. The first 2 ms
+* cover power-up, EN, RDY and the handshake at every corner. The window closes
+* at a time that depends on the corner, so the gate is also raised while the
+* bias block's end comparator (live) is on its way down.
+Vfine fine 0 pwl(0 1 2m 1 2.00004m 0)
+Bgate gate 0 V = max(v(fine), max(0, min(1, 12.5*min(0.75 - v(xdut.xbias.live)/{vdd}, v(xdut.xbias.live)/{vdd} - 0.02))))
+Bsin  fine_s 0 V = v(gate)*sin(2*pi*110e3*time)
+Csin  fine_s 0 1f
+Bcos  fine_c 0 V = v(gate)*cos(2*pi*110e3*time)
+Ccos  fine_c 0 1f
+
 .control
 set num_threads=1
 
-* The release logic switches within ns in a run of over 100 ms. Steps above
-* about 1 us let Newton settle a latch or the timer in the wrong state at those
-* edges, so the step is capped there. The latch nodes hold about 1 fC, below
-* the default charge tolerance, and Gear leaves no ringing on the logic.
-option method=gear chgtol=1e-16 reltol=1e-4
-
 alterparam ramp=1
 reset
-tran 1u 130m 0 1u
+
+* The release logic switches within ns in a run of over 100 ms. Steps above
+* about 1 us let Newton settle a latch or the timer in the wrong state at those
+* edges, so the fine segments hold the step below 1 us there, and 5 us carries
+* the tone elsewhere. The latch nodes hold about 1 fC, below the default charge
+* tolerance, and Gear leaves no ringing on the logic. The options are set after
+* the reset, which drops any set before it.
+option method=gear chgtol=1e-16 reltol=1e-4
+
+tran 1u 130m 0 5u
 
 let soft = v(xdut.soft)
 let iod = i(vload)

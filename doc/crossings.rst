@@ -64,7 +64,10 @@ below is therefore schematic with the extracted core. The 16 runs used one and t
 netlists, with the bias block of revision 5a07289. The release timer in that block was changed
 afterwards (larger timer devices and mirrors, a held acknowledge comparator). That change does not
 touch PB, NB or VREF, and sections 4 to 7 were not rerun on it. Bench toneon in section 9 ran on the
-changed block.
+changed block. Bench ac was run again at fast_hot_rc_high and slow_cold_rc_low on the design with
+the headroom changes of bielec design failures, sections 34 to 37, and the transfer, ratio and
+high-pass figures of those two columns in section 4 come from that run. Its vfi figures are the
+earlier run's, because vfi is now printed by bench leak, which was not run at the crossings.
 
 With ``--samples 0`` no mismatch sample is drawn, so offset gives the nominal offset only and the
 specification's offset row (3 sigma of 30 seeds) is not judged. The benches noise, psrr, idd, thd,
@@ -94,15 +97,15 @@ are the specification's, and vfi is a project row.
      - 0.10125 to 0.16875
      - 0.1047, met
      - 0.1641, met
-     - 0.09735, missed
-     - 0.1764, missed
+     - 0.09743, missed
+     - 0.1765, missed
      - mA/V
    * - gm_b, range B transfer at 1 kHz
      - no row
      - 0.05272
      - 0.08273
-     - 0.04897
-     - 0.08903
+     - 0.04901
+     - 0.08909
      - mA/V
    * - ratio_ba, range B over range A (ratio)
      - 0.49 to 0.51
@@ -338,16 +341,16 @@ is the specification's.
      - Run
    * - transfer_a
      - fast_hot_rc_high
-     - 0.09735 mA/V
+     - 0.09743 mA/V
      - 0.10125 to 0.16875 mA/V
      - ac_fast_hot_rc_high
    * - transfer_a
      - slow_cold_rc_low
-     - 0.1764 mA/V
+     - 0.1765 mA/V
      - 0.10125 to 0.16875 mA/V
      - ac_slow_cold_rc_low
 
-The two figures are 27.9% below and 30.6% above the nominal 0.135 mA/V. Both runs reached the ready
+The two figures are 27.8% below and 30.7% above the nominal 0.135 mA/V. Both runs reached the ready
 state in both ranges on their first solution and the range ratio holds (0.5030 and 0.5048), so the
 amplifier works and its transfer follows Ct R1. Supply moves the transfer little, since slow_cold_hv
 and fast_hot_lv lie within 1.1% of the slow_cold (0.1036 mA/V) and fast_hot (0.1636 mA/V) figures in

@@ -64,8 +64,8 @@ The ports are listed below in the order of the subcircuit ``bielec``.
      - Function
    * - INP, INN
      - Microphone terminals. Their DC is set inside through the leakage pfets. Outside leakage that
-       enters one input alone returns through that side's pfets, so it must stay below 4 fA at 27 C
-       and below 1.5 pA at 85 C. No limit is stated at -40 C (section 11).
+       enters one input alone returns through that side's pfets, so it must stay below 5 aA at
+       -40 C, 4 fA at 27 C and 1.5 pA at 85 C.
    * - OUTP, OUTN
      - Differential current outputs with their common mode held at VREF (about M1's V_GS) by the CMFB.
        The next stage is 10 kOhm between them with 0.5 pF on each.
@@ -849,21 +849,19 @@ while 1 uA of load current corresponds to about 20 mV of differential F. The 0.9
 leak_offset) is therefore a listed miss, at 9.30 uA at tt and 0.419 uA at fast_hot, and the port
 leakage limit is stated per corner instead (section 2).
 
-At -40 C ngspice finds no operating point of the amplifier with gmin below 1e-16 S, and a transient
-started at a lower gmin fails at its first point. Bench leak therefore settles the inputs at -40 C
-by a transient of 8e4 s from its own operating point, once at gmin 1e-15 S and once at 1e-16 S. The
-port leakage figure and R_p move by 957% between the two, so gmin still carries most of the
-conductance at INP, and no leakage figure, no port leakage limit and no F to INP difference is
-stated at -40 C. The rows leak_port_cold, leak_gmin_cold, leak_rp_cold and vfi_cold, and the
-slow_cold case of leak_offset, stand open as a limit of the simulator (bielec design failures,
-section 41). The model bench's block run of the core and the input bias alone stands in for
-leak_rp_cold, with R_P of 461,000 GOhm a side at slow_cold (section 7). For the same reason the
-transfer, the phase margins and the noise at slow_cold were not rerun from a settled input point.
+At -40 C ngspice finds no operating point of the amplifier with gmin below 1e-16 S, while the
+leakage pfets conduct far less. Bench leak therefore settles the inputs by a transient of 8.1e4 s
+started from initial conditions, with gmin cut to 1e-19 S and again to 1e-20 S (bielec design
+failures, section 49). The settle puts F 168.4 mV above INP in range A and 177.2 mV in range B,
+against 10 mV in row vfi, so vfi_cold is a listed miss. At that point the leakage pfets carry
+1.9e-21 A and the drain junction of a release channel on INP carries 8.1e-18 A forward from its
+p-well on F. The offset moves little, because both sides shift alike. The stated port limit of 5 aA
+gives a load current of 0.313 uA at slow_cold, and 0.9 pA gives 11.6 uA there.
 
 The specification's ranges of supply and temperature also allow corners in which supply or the
 passives move against the transistors. Four such crossings were run outside sign-off, as written up
 in bielec crossing corners. The range A transfer follows Ct R1 and misses its window at two of them,
-0.09735 mA/V with ff at 85 C and the passives high, and 0.1764 mA/V with ss at -40 C and the passives
+0.09743 mA/V with ff at 85 C and the passives high, and 0.1765 mA/V with ss at -40 C and the passives
 low (bielec crossing corners, section 8). The two differ by a factor of 1.81 where the window spans
 1.67, so no R1 brings both inside, and the miss stays open with its figures. The range ratio, start-up
 and the mode change under sound (bench toneon) met their rows at every crossing, and the phase margins

@@ -289,12 +289,12 @@ run that covers it.
    * - P3
      - The leakage rows at -40 C and vfi there rested on gmin.
      - A row is met on the simulator's floor
-     - Bench leak settles the inputs at -40 C by a transient from its own operating point at 1e-15 S
-       and 1e-16 S and prints the shift between the two. No lower gmin starts there, and the shift is
-       1424%, so no other figure is printed at -40 C (bielec design failures, section 41).
-     - Rows leak_gmin_cold (the shift), leak_port_cold, leak_rp_cold and vfi_cold, open with a
-       'tool:' reason in the pending list. vfi at tt and fast_hot from an operating point with gmin
-       cut to 1e-16 S and 1e-14 S, both ranges.
+     - Bench leak settles the inputs at -40 C by a transient of 8.1e4 s started from initial
+       conditions, with gmin cut to 1e-19 S and then 1e-20 S, and prints the -40 C port limit of
+       5 aA (bielec design failures, sections 41 and 49).
+     - Rows leak_gmin_cold (the shift), leak_port_cold and leak_rp_cold at slow_cold; vfi_cold from
+       the settle, a listed miss (H1). vfi at tt and fast_hot from an operating point with gmin cut
+       to 1e-16 S and 1e-14 S, both ranges.
    * - P4
      - PB sat 32 mV above VSS at slow_cold, the PB follower's sink and the CMFB tails in triode.
      - Weakens margin: a supply droop of 30 mV starves every current source

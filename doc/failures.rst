@@ -390,9 +390,8 @@ applied, because the junction currents after the change still carry 1e-16 S of g
 started at gmin 1e-17, 1e-18 or 1e-19 S fails at its initial point, through gmin stepping, source
 stepping and the transient operating point, also with 1 fF on every node. A settle of 8e4 s from its
 own operating point runs at 1e-15 S and at 1e-16 S, and between the two the port leakage figure and
-R_p move by 1424%, so at 1e-16 S gmin still carries most of the conductance at INP. Bench leak prints
-that shift at slow_cold and no other figure there. The design was not changed, and rows leak_port_cold,
-leak_gmin_cold, leak_rp_cold and vfi_cold stay open with this reason.
+R_p move by 1424%, so at 1e-16 S gmin still carries most of the conductance at INP. The settle was
+mended as section 49 gives.
 
 42. Window bench steps and settings
 ===================================
@@ -463,3 +462,57 @@ the planted fault mo2_half_width in place it moved by 29% between gmin 1e-21 S a
 fault's run stopped on that check instead of on model_gm_a. The step is within ngspice's default
 current tolerance of 1e-12 A. The R_p operating points now run with abstol at 1e-24 A, and the figure
 then moves by less than 0.1% between the two gmin values in the fault's run.
+
+49. Settle at -40 C started from initial conditions
+===================================================
+
+A transient keeps the gmin of the operating point it starts from, and no operating point converges
+at -40 C below 1e-16 S (section 41). Bench leak now takes the operating point at 1e-15 S, prints every
+node voltage, and writes a copy of its deck with gmin cut to 1e-19 S and an .ic card for each node
+(scripts/ic_deck.awk). That copy runs its transient with ``uic``, so no operating point is solved at
+the low gmin. The model's internal body nodes cannot be named in .ic and start at 0 V. With a maximum
+step of 2000 s, ngspice's smallest step (a fixed share of the maximum) was larger than those first
+steps needed, and the run stopped at 20 ns, so the maximum step is 10 s. The deck as run defines rng
+twice, and the copy took the second value, which put a range B run into range A. The copy now keeps
+the first value of a parameter given twice, and the settle's last point must show the switches as
+RANGE selects. With these, the settle at 1e-19 S and at 1e-20 S agree within 0.6% in range A.
+
+50. Model bench R_p from a transient fallback
+=============================================
+
+With the planted fault mo2_half_width in place, the model bench's block run at tt found R_p of
+1.6 kOhm, and the fault's run stopped on the bench's gmin check instead of on model_gm_a. The first
+operating point of each R_p step, with the inputs 1 uV from F, failed at gmin 1e-21 S and fell back to
+a transient, whose capacitor currents were read as the leakage current. Nodesets from a converged
+point did not help. Steps of 1 mV and 2 mV above each input's level converge at every corner and with
+the fault in place. With the fault at slow_cold, R_p then moved by 13% between the two gmin values,
+because a node within ngspice's relative tolerance of 1e-3 carries a current error near the step of
+7e-18 A. The R_p operating points now run at reltol 1e-6, and the figure agrees to six digits
+between the two gmin values at every corner, with and without the fault. R_p at slow_cold is
+1.44e14 Ohm, where the step from the level itself gave 4.61e14 Ohm, because at -40 C the pfets'
+conductance rises quickly with forward voltage.
+
+51. Options dropped by reset
+============================
+
+ngspice-45 drops every option set in the control block when ``reset`` runs. Benches ac, psrr and stab
+reset at the start of each range or loop, so their operating points ran with the default iteration
+limits and without the 10 ns cut of the transient fallback, and the retry paths of the other .op
+benches lost them too. Bench toneon set Gear, reltol 1e-4 and chgtol 1e-16 before its reset, so it
+ran trapezoidal at the default tolerances. Every reset is now followed by the bench's options again.
+With that, mismatch seed 24 of bench ac finds its range B operating point on the first solution, and
+ratio_mismatch is met over all 30 seeds (0.50358 to 0.50369 at tt, extracted core). In a run of
+toneon with the options in force and a 1 us step, one seen latch at tt in range B lost its state at
+the fall of ACK and a second handshake followed. That run was not repeated with a finer step.
+
+52. Mode-change benches over the CI budget
+==========================================
+
+Benches toneon, rangeab and rangeba held a 1 us step over their whole 125 to 130 ms and took about
+330 s a run, 7100 CPU-seconds for the 21 runs. The 1 us cap now holds only near the logic's edges
+(power-up and the first handshake, the RANGE change and its handshake, and the end of the window
+while the bias block's end comparator moves), by two 1 fF capacitors driven at 110 kHz in
+quadrature, and the step grows to 5 us elsewhere. Runs then take 50 to 110 s, and every figure moved
+by less than the change between a 1 us and a 0.8 us cap. REQ, ACK, SELA, SELB and the seen latches
+stay still from 5 ms on in every run, so the window's end holds no latch edge.
+

@@ -23,8 +23,8 @@ and can be chosen instead.
 2. Runs
 =======
 
-The records are make targets outside CI. Each target is listed below with its command and its wall
-time on two cores.
+The records are make targets outside CI. Each target is listed below with its command and the wall
+time of its last run.
 
 .. list-table::
    :header-rows: 1
@@ -36,20 +36,20 @@ time on two cores.
    * - records-params
      - ``signoff sim signoff/bielec.toml model --corner CORNER --samples 0 -j 1 --out build/records/CORNER``
        for tt, slow_cold and fast_hot
-     - 2 min 47 s for the three
+     - 52 s for the three, run together with ``make -j3``
    * - records-level
      - ``python3 scripts/records.py level``
-     - 31 s
+     - 23 s
    * - records-noise
      - ``python3 scripts/records.py noise``
-     - 8 s (23 s under Icarus)
+     - 7 s
    * - records-highpass
      - ``python3 scripts/records.py highpass``
-     - 63 s
+     - 54 s
    * - records-thd
      - ``signoff sim signoff/bielec.toml thd --corner tt --samples 0 -j 2 --at level=0.1,0.3,1,2 --out build/records/thd``,
        then ``python3 scripts/records.py thd``
-     - 1 min 47 s
+     - Not recorded
 
 The script builds the testbench once for each parameter set and STEP, reads each corner's
 parameters from build/records/CORNER/spec/model/CORNER/model_params.txt, and writes every figure
@@ -74,9 +74,9 @@ The model parameters used by every record are listed below, as the model bench w
      - 16.951
      - kOhm
    * - CT_A
-     - 4.0678
+     - 4.0679
      - 4.5738
-     - 3.5939
+     - 3.5938
      - pF
    * - CT_B
      - 4.0121
@@ -84,67 +84,67 @@ The model parameters used by every record are listed below, as the model bench w
      - 3.5418
      - pF
    * - R_P
-     - 3.180e12
-     - 4.612e14
-     - 7.978e9
+     - 3.108e12
+     - 1.441e14
+     - 7.949e9
      - Ohm
    * - COPY
-     - 1.00069
-     - 0.99946
-     - 1.00181
+     - 1.00058
+     - 0.99975
+     - 1.00199
      -
    * - G_F
-     - 0.805
-     - 0.900
-     - 0.832
+     - 0.881
+     - 0.993
+     - 0.897
      - uS
    * - G_OUT
-     - 0.784
-     - 0.890
-     - 0.772
+     - 0.847
+     - 0.965
+     - 0.820
      - uS
    * - I_CLIP
-     - 10.047
-     - 9.912
-     - 10.136
+     - 10.086
+     - 10.056
+     - 10.117
      - uA
    * - I_OS
-     - 18.2
-     - 16.5
-     - -2.1
+     - 0.9
+     - 9.2
+     - -0.1
      - pA
    * - LOOP_DC
-     - 309.5
-     - 404.9
-     - 189.8
+     - 309.6
+     - 409.7
+     - 212.8
      -
    * - LOOP_POLE
-     - 2056
-     - 2001
-     - 2338
+     - 2053
+     - 1987
+     - 2340
      - Hz
    * - VN_DENSITY
-     - 60.04
-     - 64.65
-     - 57.51
+     - 59.37
+     - 64.69
+     - 56.49
      - nV/rtHz
    * - Bench vn_uv, 100 Hz to 10 kHz
-     - 5.974
-     - 6.432
-     - 5.722
+     - 5.907
+     - 6.436
+     - 5.621
      - uV rms
    * - Bench err_pct, model against transistors at 1 kHz
      - -0.080
-     - -0.077
-     - -0.073
+     - -0.074
+     - -0.088
      - %
 
 Every tone starts with the charge on Ct already in its steady state. The model integrates by
 backward Euler with a leak a = STEP / (R_P Ct), and a sine that starts from zero charge at the phase
 arg((1 + a) exp(j w STEP) - 1) is on its periodic solution from its first sample. This phase tends to
-atan(w R_P Ct). No settling time is therefore needed, even at slow_cold where R_P Ct is more than an
-hour in range B. Each record is checked by comparing the fundamental of its first and last periods,
-which never differed by more than 1.4e-14 (limit 1e-4). The release window of the bias stand-in is
+atan(w R_P Ct). No settling time is therefore needed, even at slow_cold where R_P Ct is 22 minutes
+in range B. Each record is checked by comparing the fundamental of its first and last periods,
+which never differed by more than 1.3e-14 (limit 1e-4). The release window of the bias stand-in is
 cut to 0.2 ms, and the testbench fails a run if any sample from the tone's start finds RDY low, SOFT
 high or the switches away from the selected range. The figures are analysed with numpy by DFT over
 whole periods, with harmonics 2 to 9 for THD.
@@ -171,58 +171,58 @@ current reaches I_CLIP, from the parameters alone. The figures below are model f
      - THD at 3 x FS (%)
    * - tt
      - A
-     - 0.128895
-     - 77.39
-     - 79.81
-     - 3.6e-14
-     - -4.06
-     - 22.5
+     - 0.128930
+     - 77.65
+     - 80.08
+     - 3.4e-14
+     - -4.04
+     - 22.4
    * - tt
      - B
-     - 0.064892
-     - 153.72
-     - 158.53
-     - 3.8e-14
-     - -4.12
-     - 22.7
+     - 0.064910
+     - 154.24
+     - 159.06
+     - 4.2e-14
+     - -4.09
+     - 22.6
    * - slow_cold
      - A
-     - 0.104490
-     - 94.20
-     - 97.15
-     - 5.9e-14
-     - -2.58
-     - 17.1
+     - 0.104585
+     - 95.45
+     - 98.44
+     - 3.9e-14
+     - -2.48
+     - 16.7
    * - slow_cold
      - B
-     - 0.052613
-     - 187.09
-     - 192.95
-     - 4.0e-14
-     - -2.63
-     - 17.3
+     - 0.052660
+     - 189.57
+     - 195.51
+     - 3.8e-14
+     - -2.53
+     - 17.0
    * - fast_hot
      - A
-     - 0.164103
-     - 61.21
-     - 63.12
-     - 4.2e-14
-     - -5.94
+     - 0.164281
+     - 61.05
+     - 62.96
+     - 6.6e-14
+     - -5.96
      - 27.6
    * - fast_hot
      - B
-     - 0.082653
-     - 121.52
-     - 125.33
-     - 4.9e-14
-     - -6.00
-     - 27.7
+     - 0.082742
+     - 121.21
+     - 125.00
+     - 4.2e-14
+     - -6.02
+     - 27.8
 
-Below the clip the transfer is flat to 6 digits and the THD stays at the numerical floor, near
+Below the clip the transfer is flat to 6 digits and the THD stays at the numerical floor, below
 1e-13 %, because the model holds no other nonlinearity. The bend lies exactly at the clip level. At
 1.03 times the clip level the THD is 0.96 % at every corner and in both ranges, which is the figure
 of an ideal hard clip of a sine, so the 1 % points sit 3.1 % above the clip. The clip lies at 1.54 to
-1.55 times full scale at tt, 1.87 to 1.88 at slow_cold and 1.22 at fast_hot.
+1.55 times full scale at tt, 1.90 to 1.91 at slow_cold and 1.21 to 1.22 at fast_hot.
 
 The plot of transfer and THD against level is written to build/records/img/records_level.png by
 ``make records-level``.
@@ -243,30 +243,30 @@ leaving out the tone's own bin. The figures below are model figures.
    * - Figure
      - Value
      - Unit
-   * - Transfer at 1 kHz from the record (equations give 0.128895)
-     - 0.128895
+   * - Transfer at 1 kHz from the record (equations give 0.128929)
+     - 0.128929
      - mA/V
    * - Noise over 100 Hz to 10 kHz, referred to the microphone
-     - 5.959
+     - 5.892
      - uV rms
    * - Bench vn_uv (and VN_DENSITY times the root of the bandwidth)
-     - 5.974
+     - 5.907
      - uV rms
    * - Record over bench
      - 0.9974
      -
    * - Noise in the load over 100 Hz to 10 kHz
-     - 0.768
+     - 0.760
      - nA rms
    * - SNR at full scale, 100 Hz to 10 kHz
-     - 75.47
+     - 75.56
      - dB
    * - Largest bin of harmonics 2 to 9
-     - -112.9
+     - -113.0
      - dBc
 
 The record meets the bench's figure within 0.26 %. The scatter expected from 9900 bins is about
-0.5 % rms. The harmonic bins hold noise only (one bin of noise is near -115 dBc).
+0.5 % rms. The harmonic bins hold noise only (one bin of noise is near -115.5 dBc).
 
 .. image:: img/records_spectrum.png
 
@@ -296,65 +296,67 @@ against 1 kHz. The figures are model figures.
      - Largest error (deg)
    * - tt
      - A
-     - 0.012302
-     - 0.012302
+     - 0.012590
+     - 0.012590
      -
      - -0.0010
      - 0.0003
      - 0.083
    * - tt
      - B
-     - 0.006193
-     - 0.006194
+     - 0.006338
+     - 0.006339
      -
-     - -0.0003
+     - -0.0004
      - 0.0002
      - 0.083
    * - slow_cold
      - A
-     - 7.545e-5
-     - 7.575e-5
+     - 2.415e-4
+     - 2.418e-4
      -
      - 0.0000
      - 0.0000
      - 0.068
    * - slow_cold
      - B
-     - 3.799e-5
-     - 3.858e-5
+     - 1.216e-4
+     - 1.222e-4
      -
      - 0.0000
      - 0.0000
      - 0.068
    * - fast_hot
      - A
-     - 5.5506
-     - 5.5497
-     - 5.5505
-     - -15.03
+     - 5.5710
+     - 5.5700
+     - 5.5708
+     - -15.06
      - 0.0015
-     - 0.105
+     - 0.098
    * - fast_hot
      - B
-     - 2.7956
-     - 2.7954
-     - 2.7956
-     - -9.45
+     - 2.8058
+     - 2.8056
+     - 2.8058
+     - -9.48
      - 0.0008
-     - 0.105
+     - 0.098
 
 The errors are taken against the model's equations in continuous time at every frequency. The
 magnitude follows them within 0.002 dB. The phase error, largest at 1 kHz, is the closed loop's lag
 of f / (LOOP_POLE (1 + LOOP_DC)), which the model's update leaves out once STEP exceeds the loop's
-time constant (0.25 us at tt). The same lag, 1.2e-6 rad at 1 Hz, explains the 0.4 % and 1.6 %
-differences of the phase-derived corner at slow_cold. Inside 1 Hz to 1 kHz only fast_hot shows its
-corner, and tt and slow_cold are flat there to 0.001 dB.
+time constant (0.25 us at tt). At slow_cold the record's phase at 1 Hz leads the equations' by the
+same lag, 1.2e-6 rad. The phase-derived corner there lies 0.12 % (range A) and 0.49 % (range B)
+above 1/(2 pi R_P Ct), an offset of 3.0e-7 and 5.9e-7 rad in a lead of only 2.4e-4 and 1.2e-4 rad.
+Inside 1 Hz to 1 kHz only fast_hot shows its corner, and tt and slow_cold are flat there to 0.001 dB.
 
 Note that the model's corner is not the high-pass corner of the datasheet's transistor bench ac
 (0.326 Hz at tt, 0.278 Hz at slow_cold and 5.89 Hz at fast_hot in range A, bielec datasheet, section
 4). The two differ by 6 % at fast_hot, where R_P is 8 GOhm, and by a factor of 26 at tt and
-3700 at slow_cold. The model bench takes R_P with gmin cut to 1e-22 S, while bench ac runs with gmin of
-1e-12 S, and a conductance of about 8e-12 S across Ct would give both transistor figures at tt and
+1150 at slow_cold. The model bench takes R_P from the change in input current between steps of 1 mV
+and 2 mV above each input's operating level, with gmin cut to 1e-22 S, while bench ac runs with gmin
+of 1e-12 S. A conductance of about 8e-12 S across Ct would give both transistor figures at tt and
 slow_cold. This was not run further here.
 
 The plot of the response is written to build/records/img/records_highpass.png by
@@ -382,40 +384,41 @@ extracted core. The model's THD at the same levels (section 3, tt) is given for 
      - Model THD, A (%)
      - Model THD, B (%)
    * - 0.1
-     - 6.8e-5
-     - 6.6e-5
-     - 427.2
-     - 427.2
-     - 3.6e-14
-     - 3.5e-14
-   * - 0.3
-     - 4.9e-4
-     - 2.6e-4
-     - 414.9
-     - 414.8
-     - 3.5e-14
-     - 4.5e-14
-   * - 1
-     - 0.0097
-     - 0.0051
-     - 372.0
-     - 371.6
-     - 3.6e-14
+     - 6.5e-5
+     - 6.2e-5
+     - 427.0
+     - 427.0
+     - 3.7e-14
      - 3.8e-14
+   * - 0.3
+     - 5.1e-4
+     - 2.7e-4
+     - 414.8
+     - 414.6
+     - 4.9e-14
+     - 3.7e-14
+   * - 1
+     - 0.0100
+     - 0.0055
+     - 371.9
+     - 371.4
+     - 3.4e-14
+     - 4.2e-14
    * - 2
-     - 9.80
-     - 10.07
-     - 327.7
-     - 323.8
-     - 10.20
-     - 10.46
+     - 9.67
+     - 9.94
+     - 327.3
+     - 323.3
+     - 10.08
+     - 10.33
 
-At level 1 the run reproduces the datasheet's tt figure (0.00968 %, 372.0 mV), so the default of the
+At level 1 the run reproduces the datasheet's tt figure (0.0100 %, 371.9 mV), so the default of the
 new parameter leaves CI's run unchanged. At level 2 both ranges are clipped and the stretch row
 thd_stretch (at most 1 %) is missed there, as expected beyond full scale. The transistors' THD at 2
-times full scale lies within 4 % of the model's hard clip. The four levels place no point between 1
-and 2 times full scale, so the curve does not show where the transistors bend. At 0.1 times full scale
-the THD of 7e-5 % may be set by the transient's accuracy rather than by the circuit.
+times full scale lies 3.8 % (range B) and 4.0 % (range A) below that of the model's hard clip. The
+four levels place no point between 1 and 2 times full scale, so the curve does not show where the
+transistors bend. At 0.1 times full scale the THD of 6e-5 % may be set by the transient's accuracy
+rather than by the circuit.
 
 .. image:: img/thd_level.png
 

@@ -45,10 +45,10 @@ op
 let vs[0] = v(vdd)
 let fp0[0] = v(fp)
 let fp1[0] = v(fp) + 10m
-let inp0[0] = v(inp)
-let inp1[0] = v(inp) + 1m
-let inn0[0] = v(inn)
-let inn1[0] = v(inn) + 1m
+let inp0[0] = v(inp) + 1m
+let inp1[0] = v(inp) + 2m
+let inn0[0] = v(inn) + 1m
+let inn1[0] = v(inn) + 2m
 let held[0] = i(vfp)
 alter vfp dc = $&fp1
 op
@@ -68,12 +68,15 @@ echo "ct_b_f = $&ctb"
 alter vsela dc = $&vs
 alter vselb dc = 0
 
-* R_p from a 1 mV step on each input, gmin cut twice to show it no longer
-* counts; the leakage itself is far below the default gmin. At -40 C the
-* current step is some 1e-17 A, so the current tolerance is cut with gmin;
-* at the default abstol the figure moved by up to 29% between the two gmin
-* values from noise alone.
-option gminfactor=2 abstol=1e-24
+* R_p from steps of 1 mV and 2 mV above each input's level, gmin cut twice
+* to show it no longer counts; the leakage itself is far below the default
+* gmin. At -40 C the current step is some 1e-17 A, so the current tolerance
+* and the relative tolerance are cut with gmin; at the default tolerances
+* the figure moved by up to 29% between the two gmin values from noise
+* alone. With the input at or below F, Newton failed at gmin 1e-21 S in some
+* runs, and ngspice's transient fallback then read the capacitors' charging
+* current as R_p.
+option gminfactor=2 abstol=1e-24 reltol=1e-6
 foreach g 1e-21 1e-22
   option gmin=$g
   alter vinp dc = $&inp0
