@@ -330,10 +330,12 @@ run that covers it.
    * - H1
      - vfi read from a settle misses its row at slow_cold.
      - Fails a row
-     - At slow_cold vfi is a row of its own, vfi_cold, printed only from a settle free of gmin, which
-       ngspice does not reach there (P3). The transfer, phase margins and noise at slow_cold could not
-       be rerun from a settled point for the same reason.
-     - Row vfi_cold, open with its 'tool:' reason.
+     - At slow_cold vfi is a row of its own, vfi_cold, read from the settle free of gmin (P3), where
+       F sits 168.4 mV (range A) and 177.2 mV (range B) above INP. It is a listed miss. The transfer,
+       phase margins and noise at slow_cold were run once from the settled point (bench settled,
+       outside CI), and moved by at most 0.7%, 1.5 degrees and 0.5% (bielec design failures,
+       section 53).
+     - Row vfi_cold, a listed miss in the pending list; bench settled at slow_cold in both ranges.
    * - H2
      - The readiness gate and the gmin rule would block every hold-mode row.
      - Fails a row (every hold row)

@@ -516,3 +516,60 @@ quadrature, and the step grows to 5 us elsewhere. Runs then take 50 to 110 s, an
 by less than the change between a 1 us and a 0.8 us cap. REQ, ACK, SELA, SELB and the seen latches
 stay still from 5 ms on in every run, so the window's end holds no latch edge.
 
+53. Small-signal figures at the settled input DC
+================================================
+
+The transfer, the noise and the phase margins at slow_cold were taken once from the settled input
+DC by bench settled, outside CI (schematic with the extracted core). With every node given a nodeset
+from the settle's last point, no operating point converged at gmin 1e-19, 1e-18 or 1e-17 S, and gmin
+and source stepping ended in the cleared state. With INP and INN held at their settled levels through
+1e30 H, the operating point converges at 1e-18 S within 1 uV of the settle's F to INP, and noise,
+whose own operating point still failed, runs with every node held at the settle's level. The
+inputs then need about 6e-17 A each to stay at the settled point, a current whose source was not
+found. scripts/ic_deck.awk leaves out every name with '#', which also drops 48 internal nodes of the
+kit's logic cells, so a settle started from its copy begins with the control logic restarting and a
+release window. Bench settled gives those nodes their values itself, and it runs by ``signoff sim``
+through a copy of the configuration that names it. The settle of bench leak runs
+8e4 s and checks RDY, SOFT and the switches at its end, and was not changed.
+
+The results, against the plain benches at slow_cold, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Settled, range A
+     - Plain, range A
+     - Settled, range B
+     - Plain, range B
+   * - Transfer at 1 kHz (mA/V)
+     - 0.10408
+     - 0.10466
+     - 0.052336
+     - 0.052706
+   * - High-pass corner (Hz)
+     - 9.18e-5
+     - 0.278
+     - 4.03e-5
+     - 0.0876
+   * - Input noise (uV rms)
+     - 6.406
+     - 6.436
+     -
+     -
+   * - pm_dm (degrees)
+     - 90.57
+     - 90.56
+     - 84.58
+     - 86.08
+   * - pm_cmi (degrees)
+     - 98.95
+     - 99.03
+     - 94.78
+     - 95.80
+   * - pm_cmo (degrees)
+     - 74.81
+     - 75.71
+     - 74.76
+     - 75.70
+

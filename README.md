@@ -53,7 +53,7 @@ and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/bielec.toml` on commit d8dfdcf in a clean clone, except
+The figures below come from `signoff run signoff/bielec.toml` by `.ci/run` on commit 06eb13f in a clean clone with an empty HOME, except
 where a row names another run. Every bench except window, model, rtl and flow simulates the amplifier
 with the core extracted from its layout and the other blocks from their SPICE netlists. Bench window
 runs bielec_bias and bielec_ctrl alone from their netlists (schematic), with PB, NB and SOFT loaded as
@@ -73,44 +73,44 @@ gives the worst of them at each corner.
 | psrr, worst of 30 seeds at tt | at least 46 dB | 79.10 dB | psrr |
 | psrr_corners, nominal | at least 46 dB | 98.00 / 98.38 dB (slow_cold / fast_hot) | psrr |
 | ratio, range B over range A | 0.49 to 0.51 | 0.5037 / 0.5036 / 0.5041 | ac |
-| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 over 29 seeds; seed 24 gave no figure (see below) | ac |
+| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 | ac |
 | offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.275 to +0.249 uA | offset |
 | pm_dm, worse range | at least 45 deg | 86.36 / 86.08 / 86.56 deg | stab |
 | pm_cmi, worse range | at least 45 deg | 90.19 / 95.80 / 84.54 deg | stab |
 | pm_cmo, worse range | at least 45 deg | 75.14 / 75.70 / 80.72 deg | stab |
-| stab_closed_loop, both ranges | within 0.5% | 0.0034 / -0.00023 / 0.00009 % | stab |
+| stab_closed_loop, both ranges | within 0.5% | 0.0034 / -0.00023 / -0.020 % | stab |
 | idd, at tt | at most 180 uA | 112.1 uA | idd |
 | fhp, range A high-pass corner | at most 100 Hz | 0.326 / 0.278 / 5.89 Hz | ac |
 | startup, worse range | at most 5 ms | 0.1150 / 0.1110 / 0.1170 ms | startup |
 | func_typ, range A transfer in a transient at tt | 0.1215 to 0.1485 mA/V | 0.1282 mA/V | func |
 | func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5068 / 0.5073 / 0.5075 | func |
 | thd_stretch, full scale, worse range (stretch) | at most 1% | 0.0100 / 0.0096 / 0.0192 % | thd |
-| vfi, largest F to INP difference, gmin cut, both ranges | within 10 mV | 0.0240 / open / 0.00016 mV | leak |
-| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0253 / -0.0053 / -0.0230 uA | toneon |
-| toneon_closed, after the window has closed | within 1 uA | -0.0054 / 0.0052 / 0.0034 uA | toneon |
-| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | -0.0327 / -0.0448 / 0.0503 uA | toneon |
-| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0225 / -0.0048 / -0.0097 uA | rangeab |
-| rangeab_closed | within 1 uA | 0.0019 / 0.0019 / 0.0094 uA | rangeab |
-| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0154 / -0.0036 / -0.0062 uA | rangeba |
-| rangeba_closed | within 1 uA | 0.0020 / 0.0018 / 0.0096 uA | rangeba |
+| vfi, largest F to INP difference, gmin cut, both ranges | within 10 mV | 0.0188 / 177.2 (listed miss) / 0.00006 mV | leak |
+| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0293 / -0.0062 / -0.0273 uA | toneon |
+| toneon_closed, after the window has closed | within 1 uA | 0.0025 / -0.0043 / 0.0053 uA | toneon |
+| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | -0.0449 / -0.0418 / 0.0706 uA | toneon |
+| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0258 / -0.0054 / -0.0105 uA | rangeab |
+| rangeab_closed | within 1 uA | -0.0049 / 0.0053 / -0.0050 uA | rangeab |
+| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0176 / -0.0041 / -0.0066 uA | rangeba |
+| rangeba_closed | within 1 uA | -0.0047 / 0.0053 / -0.0043 uA | rangeba |
 | overrange_ring, worse range | at most 0.2 uA | 0.0584 / 0.0772 / 0.0308 uA | overrange |
-| leak_port, stated port leakage into INP alone | within 1 uA | 0.633 / open / 0.689 uA | leak |
-| leak_gmin, change with gmin cut tenfold | at most 5% | 0.777 / 957 (open) / 0.0557 % | leak |
-| leak_rp, R_p of the INP side | at least 6 GOhm | 3077 / open / 7.96 GOhm | leak |
-| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.30 (missed) / open / 0.42 uA | leak |
+| leak_port, stated port leakage into INP alone (5 aA / 4 fA / 1.5 pA) | within 1 uA | 0.635 / 0.313 / 0.689 uA | leak |
+| leak_gmin, change with gmin cut tenfold | at most 5% | 0.398 / 0.563 / 0.0552 % | leak |
+| leak_rp, R_p of the INP side | at least 6 GOhm | 3117 / 226745 / 7.96 GOhm | leak |
+| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.31 (missed) / 11.6 (missed) / 0.49 uA | leak |
 | headroom_pb, PB above VSS | at least 200 mV | 477.3 / 215.5 / 733.4 mV | headroom |
 | headroom_nb, NB below VDD | at least 200 mV | 983.9 / 767.0 / 1199 mV | headroom |
 | headroom_margin, smallest V_DS less V_DSAT of a named source | at least 100 mV | 294.2 / 172.1 / 160.7 mV | headroom |
-| window_length, from the last change | at least 50 ms | 84.49 / 101.96 / 69.44 ms | window |
-| window_restart, timer at the acknowledge | at most 10 mV | 1.91 / 1.23 / 2.71 mV | window |
-| window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 64.31 ms | window |
+| window_length, from the last change | at least 50 ms | 84.17 / 101.89 / 66.12 ms | window |
+| window_restart, timer at the acknowledge | at most 10 mV | 4.36 / 2.48 / 6.71 mV | window |
+| window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 63.73 ms | window |
 | window_requests, falls of REQ less requests, eight cases | 0 | 0 / 0 / 0 | window |
-| window_ack_peak, lowest ACK peak | at least 90% of VDD | 100.2 / 100.3 / 100.2 % | window |
-| window_ack_high, shortest ACK above 0.9 VDD | at least 1 us | 8.15 / 9.91 / 7.11 us | window |
-| window_latch, latch output from its rail | at most 10% | 4.5e-7 / 5.7e-7 / 4.9e-6 % | window |
+| window_ack_peak, lowest ACK peak | at least 90% of VDD | 100.2 / 100.0 / 100.0 % | window |
+| window_ack_high, shortest ACK above 0.9 VDD | at least 1 us | 8.15 / 9.70 / 6.82 us | window |
+| window_latch, latch output from its rail | at most 10% | 4.5e-7 / 6.0e-7 / 1.3e-5 % | window |
 | window_*_mismatch_hot, 30 seeds at fast_hot | as above | 0, 100.0 %, 6.82 us, 1.3e-5 % | window |
-| window_*_mismatch_cold, 30 seeds at slow_cold | as above | 0, 100.0 %, 9.70 us, 6.0e-7 % (after the fix below) | window |
-| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.077 / -0.074 / -0.068 % | model |
+| window_*_mismatch_cold, 30 seeds at slow_cold | as above | 0, 100.0 %, 9.70 us, 6.0e-7 % | window |
+| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.080 / -0.074 / -0.088 % | model |
 | model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1289 / 0.1046 / 0.1643 mA/V | model |
 | rtl_icarus, rtl_verilator, failed checks of the logic benches | none | 0, 0 | rtl |
 | rtl_netlist, failed checks on the synthesised netlist | none | 0 | rtl |
@@ -120,49 +120,29 @@ gives the worst of them at each corner.
 | flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.147 ns | flow |
 | flow_equiv, unproven equivalences, routed against simulated | none | 0 | flow |
 
-That run took 35.1 minutes of wall time on 8 cores and ended with SIGNOFF FAIL. Five items failed
-that were not on the pending list. Each was worked on after the run and run again alone by `signoff
-sim` on the changed bench (schematic with the extracted core, except bench window):
-
-- ratio_mismatch: seed 24 found no ready operating point in range B. Bench ac now also tries first
-  guesses of 0.45, 0.5 and 0.6 V, but a rerun of the 30 seeds still found none for seed 24, so the
-  row stands on the pending list with a 'tool:' reason. The other 29 seeds give 0.5036 to 0.5037.
-- pm_dm, pm_cmi, pm_cmo and stab_closed_loop at slow_cold: the probed copy of bench stab found no
-  ready operating point from its first guess of 0.4 V, where the inputs sit near 0.5 V. With the same
-  guesses of 0.5 V and 0.6 V the rerun at slow_cold gave the figures in the table.
-- window_*_mismatch_cold: in 15 of 30 seeds at slow_cold ACK never rose, because the acknowledge
-  compared the timer against 90% of its on level and mismatch kept half the seeds below it. It now
-  trips at 80%. A rerun of the 30 seeds (case 1) acknowledged every request, with the request latch's
-  power-up state during the supply ramp no longer read as a request's fall.
-- The planted fault mo2_half_width: bench model stopped at slow_cold on its R_p gmin check, which
-  moved by 29% from current noise, before model_gm_a was judged. The R_p operating points now run with
-  abstol at 1e-24 A.
-
-The figures of those rows in the table come from the reruns. The other window rows are the sign-off
-run's, made with the 90% comparator. Runs of the eight cases and the whole window at tt and fast_hot
-with the 80% comparator were clean, with windows of 85.52 and 69.90 ms and restart figures of 4.35
-and 5.81 mV (bench window, schematic). Every other failed row is on the pending list
-(signoff/pending). At -40 C no leakage figure is free of ngspice's gmin: no operating
-point converges with gmin below 1e-16 S, no transient starts below it, and the settles at 1e-15 S
-and 1e-16 S differ by 957%, so leak_port_cold, leak_gmin_cold, leak_rp_cold and vfi_cold stand open
-with that reason. The 0.9 pA case is a listed miss at tt, because the specification's leakage pfets
-pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage limit is therefore stated as 4 fA
-at 27 C and 1.5 pA at 85 C. The range A high-pass corners at tt and slow_cold are set by ngspice's
-gmin in bench ac and are upper bounds. With gmin cut, the model bench's R_p gives 0.0123 Hz at tt.
-The planted faults are two in circuits, one in the layout and four in the logic and its flow.
+That run took 28 min 58 s of wall time on 8 cores (185 CPU-minutes), above the 25 minutes aimed at,
+and ended with SIGNOFF OPEN for the amplifier and SIGNOFF PASS for the core, with the planted faults
+all caught. The benches that took the most CPU time were window (5642 s over 93 runs), leak (868 s),
+psrr (758 s), rangeab (660 s) and toneon (589 s). The rows that failed are on the pending list
+(signoff/pending). At -40 C bench leak settles the inputs by a transient started from initial
+conditions with gmin cut to 1e-19 S and 1e-20 S, and F then sits 168 to 177 mV above INP, so vfi at
+slow_cold (vfi_cold) is a listed miss. The 0.9 pA case is a listed miss at tt and slow_cold, because
+the specification's leakage pfets pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage
+limit is therefore stated as 5 aA at -40 C, 4 fA at 27 C and 1.5 pA at 85 C. The range A high-pass
+corners at tt and slow_cold are set by ngspice's gmin in bench ac and are upper bounds. With gmin cut,
+the model bench's R_p gives 0.0126 Hz at tt. The planted faults are two in circuits, one in the layout
+and four in the logic and its flow.
 
 Four crossing corners, in which supply or the passives move against the transistors, were run outside
 sign-off with the extracted core (bielec crossing corners). After the headroom change, bench ac was
 run again at the four crossings (schematic with the extracted core). transfer_a misses at two of them,
 at 0.0974 mA/V with ff at 85 C and the passives high and at 0.1765 mA/V (range A) with ss at -40 C and
-the passives low, where range B found no ready operating point. The two differ by a factor of 1.81
+the passives low. The two differ by a factor of 1.81
 where the window spans 1.67, so no R1 holds both, and the miss stands on the pending list as
 crossing_transfer_a.
 
-The core alone is judged by `signoff run signoff/bielec_core.toml`, which the clean-clone run did not
-reach, because `make test` stops at the first configuration that fails. The core is unchanged since
-its last run, which passed Magic DRC with no violation and netgen LVS (24 devices and 12 ports match),
-with a ratio of the extracted core (core_ratio) of 0.50108 to 0.50131 over the three corners.
+The core alone is judged by `signoff run signoff/bielec_core.toml`, which in the same run passed Magic
+DRC with no violation and netgen LVS, with an area of 34267 um2.
 
 ## 3. Layout
 
