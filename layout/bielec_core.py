@@ -9,8 +9,9 @@ from collections import namedtuple
 
 import klayout.db as db
 
-# total length of R1, the sum of its two segments; the schematic's r1_length
-R1_LENGTH = 80.5
+# R1: segments in series and the body length of each, as in the schematic
+R1_SEGMENTS = 25
+R1_BODY = 0.51
 
 # -----------------------------------------------------------------------------
 # Layers and rules (um)
@@ -41,7 +42,7 @@ LICON = 0.17
 LICON_SPACE = 0.17
 
 # MIM unit and array
-UNIT = 22.21            # capm side, 1 pF
+UNIT = 31.47            # capm side, 2 pF
 PLATE_MARGIN = 0.14     # m3 beyond capm
 TOP_PAD = 4.0           # m4 over the top plate's via3 array
 TAB_WIDTH = 2.0
@@ -50,13 +51,15 @@ COLUMN_GAP = 2.0
 CHANNEL = 6.0           # capm to capm between rows
 LINE_INSET = (1.2, 2.2) # bottom-plate line from the capm edge its tabs leave
 
-# active 4 x 4 centre, top row first; rows 0 and 3 are the P side
+# active 4 x 2 centre, top row first; rows 0 and 3 are the P side
 PATTERN = [
-    ["AP", "BP", "BP", "AP"],
-    ["AN", "BN", "BN", "AN"],
-    ["BN", "AN", "AN", "BN"],
-    ["BP", "AP", "AP", "BP"],
+    ["AP", "BP"],
+    ["AN", "BN"],
+    ["BN", "AN"],
+    ["BP", "AP"],
 ]
+ROWS = len(PATTERN) + 2
+COLUMNS = len(PATTERN[0]) + 2
 BOTTOM_NET = {"AP": "FP", "BP": "XP", "AN": "FN", "BN": "XN"}
 
 # F tabs point down in the upper two rows and up in the lower two, X tabs the
@@ -75,9 +78,9 @@ SWITCH_L = 0.15
 SWITCH_SD = 0.45        # wider than minimum so that three m1 columns with vias fit
 
 # R1
-R1_WIDTH = 1.41
+R1_WIDTH = 0.69
 R1_HEAD = 2.08
-R1_GAP = 2.0
+R1_PITCH = 1.5
 
 
 Unit = namedtuple("Unit", "kind down tab pad x y")
@@ -333,28 +336,44 @@ def mim_unit(d, x0, y0, down, dummy):
 # R1
 # -----------------------------------------------------------------------------
 
-def r1_segment(d, x0, y_centre, body):
-    """horizontal res_high_po from x0: head, body, head; returns the two head boxes on m1"""
-    w, head = R1_WIDTH, R1_HEAD
-    y0, y1 = y_centre - w / 2, y_centre + w / 2
-    x1 = x0 + 2 * head + body
-    d.box("poly", x0, y0, x1, y1)
-    d.box("polyres", x0 + head, y0, x1 - head, y1)
-    d.box("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    d.box("psdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    d.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
-    boxes = []
-    for hx0, hx1 in ((x0, x0 + head), (x1 - head, x1)):
-        # the kit's contact: two 0.19 x 2.0 licons along the resistor
-        lx0, lx1 = (x0 + 0.08, x0 + 2.08) if hx0 == x0 else (x1 - 2.08, x1 - 0.08)
-        for yc in (y_centre - 0.355, y_centre + 0.355):
-            d.box("licon", lx0, yc - 0.095, lx1, yc + 0.095)
-        bx0, bx1 = (x0, x0 + head + 0.08) if hx0 == x0 else (x1 - head - 0.08, x1)
-        d.box("li", bx0, y0, bx1, y1)
-        d.cuts("mcon", bx0 + 0.08, y0 + 0.08, bx1 - 0.08, y1 - 0.08, 0.17, 0.19)
-        d.box("m1", bx0 + 0.025, y0 + 0.05, bx1 - 0.025, y1 - 0.05)
-        boxes.append((bx0 + 0.025, y0 + 0.05, bx1 - 0.025, y1 - 0.05))
-    return boxes
+def r1_serpentine(d, x0, y0):
+    """R1_SEGMENTS vertical res_high_po strips from (x0, y0), joined head to head on li;
+    returns the m1 boxes of the first strip's bottom head and the last strip's far head"""
+    w, head, body = R1_WIDTH, R1_HEAD, R1_BODY
+    y1 = y0 + 2 * head + body
+    x_last = x0 + (R1_SEGMENTS - 1) * R1_PITCH
+    d.box("rpm", x0 - 0.2, y0 - 0.2, x_last + w + 0.2, y1 + 0.2)
+    d.box("psdm", x0 - 0.2, y0 - 0.2, x_last + w + 0.2, y1 + 0.2)
+    d.box("npc", x0 - 0.095, y0 - 0.095, x_last + w + 0.095, y1 + 0.095)
+
+    # the kit's contact: one 0.19 x 2.0 licon along each head
+    heads = []
+    for k in range(R1_SEGMENTS):
+        sx = x0 + k * R1_PITCH
+        xc = sx + w / 2
+        d.box("poly", sx, y0, sx + w, y1)
+        d.box("polyres", sx, y0 + head, sx + w, y1 - head)
+        bottom = (sx, y0, sx + w, y0 + head + 0.08)
+        top = (sx, y1 - head - 0.08, sx + w, y1)
+        for hx0, hy0, hx1, hy1 in (bottom, top):
+            d.box("licon", xc - 0.095, hy0 + 0.08, xc + 0.095, hy0 + 2.08)
+            d.box("li", hx0, hy0, hx1, hy1)
+        heads.append((bottom, top))
+
+    # series joins: top heads of strips 0-1, 2-3, ..., bottom heads of 1-2, 3-4, ...
+    for k in range(R1_SEGMENTS - 1):
+        end = 1 if k % 2 == 0 else 0
+        a, b = heads[k][end], heads[k + 1][end]
+        d.box("li", a[0], a[1] + 0.4, b[2], a[3] - 0.4)
+
+    # terminals on m1: the first strip's bottom head, the last strip's free head
+    last_end = 1 if R1_SEGMENTS % 2 == 1 else 0
+    terminals = []
+    for hx0, hy0, hx1, hy1 in (heads[0][0], heads[-1][last_end]):
+        d.cuts("mcon", hx0 + 0.08, hy0 + 0.08, hx1 - 0.08, hy1 - 0.08, 0.17, 0.19)
+        d.box("m1", hx0, hy0 + 0.05, hx1, hy1 - 0.05)
+        terminals.append((hx0, hy0 + 0.05, hx1, hy1 - 0.05))
+    return terminals
 
 
 # -----------------------------------------------------------------------------
@@ -368,16 +387,16 @@ def draw(layout):
     # floorplan: lines at the bottom, pair and wells, R1, array on top
     margin = 16.0
     xa = margin                                   # left capm edge of column 0
-    xb = xa + 6 * UNIT + 5 * COLUMN_GAP           # right capm edge of column 5
+    xb = xa + COLUMNS * UNIT + (COLUMNS - 1) * COLUMN_GAP   # right capm edge of the last column
     centre = (xa + xb) / 2
     width = xb + margin
     y_lines = {"VDD": (2.0, 3.0), "SELA": (3.8, 4.8), "SELB": (5.6, 6.6)}
     pair_y = 9.6
-    r1_y = 20.0
+    r1_y = 18.6                                   # bottom of the R1 strips
     ya = 28.0                                     # bottom capm edge of the bottom row
     row_pitch = UNIT + CHANNEL
     col_pitch = UNIT + COLUMN_GAP
-    top = ya + 5 * row_pitch + UNIT
+    top = ya + (ROWS - 1) * row_pitch + UNIT
     height = top + 5.0
 
     # trunks beside the array: F on m3, IN on m5, X on m2, outward in that order
@@ -387,11 +406,11 @@ def draw(layout):
 
     # ---- cap array ----
     units = {}
-    for row in range(6):
-        for col in range(6):
+    for row in range(ROWS):
+        for col in range(COLUMNS):
             ux = xa + col * col_pitch
-            uy = ya + (5 - row) * row_pitch
-            if 1 <= row <= 4 and 1 <= col <= 4:
+            uy = ya + (ROWS - 1 - row) * row_pitch
+            if 1 <= row <= ROWS - 2 and 1 <= col <= COLUMNS - 2:
                 kind = PATTERN[row - 1][col - 1]
                 down = F_DOWN[row] == (kind[0] == "A")
             else:
@@ -403,9 +422,9 @@ def draw(layout):
     for (row, col), unit in units.items():
         if unit.kind:
             continue
-        if row in (0, 5) and col < 5:
+        if row in (0, ROWS - 1) and col < COLUMNS - 1:
             d.box("m4", unit.pad[2], unit.pad[1] + 1.0, units[row, col + 1].pad[0], unit.pad[3] - 1.0)
-        if col in (0, 5) and row < 5:
+        if col in (0, COLUMNS - 1) and row < ROWS - 1:
             d.box("m4", unit.tab[0], units[row + 1, col].pad[3], unit.tab[2], unit.pad[1])
     pad = units[0, 0].pad
     ring_top = height - 0.6
@@ -414,8 +433,8 @@ def draw(layout):
 
     # bottom-plate lines: each tab lands on a line in the channel it points into
     lines = {}
-    for row in range(1, 5):
-        for col in range(1, 5):
+    for row in range(1, ROWS - 1):
+        for col in range(1, COLUMNS - 1):
             unit = units[row, col]
             if unit.down:
                 lo, hi = unit.y - LINE_INSET[1], unit.y - LINE_INSET[0]
@@ -434,15 +453,15 @@ def draw(layout):
         reach[net].append((lo, hi))
 
     # top-plate bars on m5, INP rows to the left and INN rows to the right
-    for row in range(1, 5):
+    for row in range(1, ROWS - 1):
         net = "INP" if PATTERN[row - 1][0][1] == "P" else "INN"
         yc = units[row, 1].y + UNIT / 2
         if net == "INP":
-            bx0, bx1 = trunks[net][1], units[row, 4].pad[2]
+            bx0, bx1 = trunks[net][1], units[row, COLUMNS - 2].pad[2]
         else:
             bx0, bx1 = units[row, 1].pad[0], trunks[net][2]
         d.box("m5", bx0, yc - 1.6, bx1, yc + 1.6)
-        for col in range(1, 5):
+        for col in range(1, COLUMNS - 1):
             pad = units[row, col].pad
             d.cuts("via4", pad[0] + 0.6, yc - 1.29, pad[2] - 0.6, yc + 1.29, 0.8, 0.8)
         reach[net].append((yc - 1.6, yc + 1.6))
@@ -487,13 +506,9 @@ def draw(layout):
     d.box("m5", sx - 1.8, lo, trunks["INN"][2], lo + 1.8)
     reach["INN"].append((lo, lo + 1.8))
 
-    # ---- R1: two segments joined in metal, F at the outer heads ----
-    body = R1_LENGTH / 2
-    seg = 2 * R1_HEAD + body
-    left = r1_segment(d, centre - seg - R1_GAP / 2, r1_y, body)
-    right = r1_segment(d, centre + R1_GAP / 2, r1_y, body)
-    d.box("m1", left[1][0], left[1][1], right[0][2], left[1][3])
-    for head, net in ((left[0], "FP"), (right[1], "FN")):
+    # ---- R1: a serpentine of short strips, FP at the left end, FN at the right ----
+    r1_x0 = centre - ((R1_SEGMENTS - 1) * R1_PITCH + R1_WIDTH) / 2
+    for head, net in zip(r1_serpentine(d, r1_x0, r1_y), ("FP", "FN")):
         _, tx0, tx1 = trunks[net]
         d.via("via1", *head)
         d.box("m2", min(tx0, head[0]), head[1], max(tx1, head[2]), head[3])
