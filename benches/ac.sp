@@ -6,6 +6,7 @@ bielec ac: transfer in both ranges and high-pass corner
 .param rng=0
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN high and RANGE from kit inverters
 Ven en_n 0 0

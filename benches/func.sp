@@ -5,6 +5,7 @@ bielec func: whole circuit with its logic, both ranges
 *------------------------------------------------------------------------------
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN at 0.2 ms, RANGE to B at 4.5 ms, both from kit inverters
 Ven en_n 0 pwl(0 {vdd} 0.2m {vdd} 0.200001m 0)

@@ -24,9 +24,3 @@ Cln outn 0 0.5p
 .param g_inp=0.4 g_inn=0.4
 .nodeset v(inp)={g_inp} v(inn)={g_inn} v(xdut.fp)={g_inp} v(xdut.fn)={g_inn}
 + v(xdut.xp)={g_inp} v(xdut.xn)={g_inn}
-
-* first guesses of the PB loop at its typical levels, zero on a supply ramp
-* Gmin and source stepping can fail on the PB follower loop alone and leave the
-* bias short of ready, so its three nodes start near where the loop settles.
-.nodeset v(xdut.pb)={0.48*(1-ramp)} v(xdut.nb)={0.82*(1-ramp)}
-+ v(xdut.xbias.pb_drain)={1.06*(1-ramp)}

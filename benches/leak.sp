@@ -50,7 +50,14 @@ option gminfactor=2
 
 * ---------------------------------------------------------------- ready --
 
+* Gmin and source stepping can fail on the PB follower loop and fall back
+* short of ready (tt, range B), and the same operating point solved again
+* from that point converges, so a point short of ready gets one more solution.
 op
+if v(xdut.rdy) lt 0.9*v(vdd)
+  echo "note: not ready; solved again from that point"
+  op
+end
 let vs = v(vdd)
 let rdy_v = v(xdut.rdy)
 let soft_v = v(xdut.soft)
@@ -99,6 +106,10 @@ if ($good = 1) & ($cold = 0)
   alter @ilkp[dc] = 0
   alter @ilkn[dc] = 0
   op
+  if v(xdut.rdy) lt 0.9*v(vdd)
+    echo "note: not ready at gmin $gmin0 S; solved again from that point"
+    op
+  end
   let ok = (v(xdut.rdy) gt 0.9*v(vdd))*$good
   set good = "$&ok"
   let vfi = 1000*max(abs(v(inp) - v(xdut.fp)), abs(v(inn) - v(xdut.fn)))
@@ -122,6 +133,10 @@ if ($good = 1) & ($cold = 0)
       alter @ilkp[dc] = 0
       alter @ilkn[dc] = 0
       op
+      if v(xdut.rdy) lt 0.9*v(vdd)
+        echo "note: not ready at gmin $g S; solved again from that point"
+        op
+      end
       let v0 = v(in{$side}) - v(xdut.f{$side})
       set v0 = "$&v0"
       * the first step, a hundredth of the stated limit, finds the scale; the

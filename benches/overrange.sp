@@ -6,6 +6,7 @@ bielec overrange: beyond full scale into the clip and out
 .param rng=0
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN high and RANGE from kit inverters
 Ven en_n 0 0

@@ -6,6 +6,7 @@ bielec rangeab: range A to B under a tone, and short RANGE pulses
 .param width=0 tc=2.25m
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN high; RANGE from a kit inverter, A until tc, then B (width 0) or A again
 Ven en_n 0 0

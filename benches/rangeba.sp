@@ -6,6 +6,7 @@ bielec rangeba: range B to A at the peak of a tone
 .param tc=2.25m
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN high; RANGE from a kit inverter, B until tc, then A
 Ven en_n 0 0

@@ -6,6 +6,7 @@ bielec startup: power-up and settling of the common-mode loops
 .param rng=0
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN follows VDD; RANGE from rng, both from kit inverters
 Ven en_n 0 0

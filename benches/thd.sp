@@ -7,6 +7,7 @@ bielec thd: distortion at full scale
 .param level=1
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN high and RANGE from kit inverters
 Ven en_n 0 0

@@ -6,6 +6,7 @@ bielec toneon: enable under a full-scale tone, offset before and after the relea
 .param rng=0 tone=1k
 .include $ROOT/spice/bielec.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/bias_guess.spice
 
 * EN at 0.2 ms from a kit inverter; RANGE from rng
 Ven en_n 0 pwl(0 {vdd} 0.2m {vdd} 0.200001m 0)

@@ -573,3 +573,78 @@ The results, against the plain benches at slow_cold, are given below.
      - 74.76
      - 75.70
 
+
+54. Range A transfer with temperature against the transistor corner
+===================================================================
+
+With ff at 1.98 V and -40 C and the passives low, the range A transfer was 0.1743 mA/V, and with ss
+at 1.62 V and 85 C and the passives high it was 0.0986 mA/V (extracted core, crossing corners
+fast_cold_rc_low and slow_hot_rc_high), outside 0.10125 to 0.16875 mA/V. The transfer is
+2 C_m / (R1 Ct). The kit's res_high_po body moves by -14.8% and +13.8% by corner and by +0.051 %/C,
+and cap_mim_m3_1 by -11.8% and +12.4% with its edge term, so R1 Ct spread by 1.70 at one temperature
+and 1.77 with the temperature ends added, where the window spans 1.67. R1 was two strips of 40 um, so
+almost all of it was body.
+
+Three changes were tried, each on the schematic core with bench ac at the two corners (``signoff sim
+--schematic``, R1 and Ct edited in a copy). The figure is the larger transfer over the smaller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Spread
+     - Outcome
+   * - R1 as 48 strips of 1.41 um by 0.5 um, so that the heads, which the kit models with no
+       temperature coefficient and a corner of 12.5%, make half of R1
+     - 1.680
+     - Missed
+   * - As above, with Ct in 2 pF units, which halves the edge term of the MIM corner
+     - 1.672
+     - Missed by about 0.15% at each end once centred
+   * - As above, with 25 strips 0.69 um wide, whose body also follows the poly width of the
+       transistor corner (narrower and higher with ff)
+     - 1.653
+     - Met, kept
+
+R1 at 0.35 um with 1 pF units gave 1.622 but left the crossing of passives against transistors at
+1.80, so it was not taken. The strips are 0.51 um between heads, the shortest that Magic DRC allows
+(0.35 um of resistor after its 0.08 um contact surround at each end), and that length centres the two
+cases. The redrawn core gives 0.1680 and 0.1017 mA/V there, 0.1290 at tt, 0.1046 at slow_cold and
+0.1635 at fast_hot (extracted core, ``signoff sim crossings/bielec_crossings.toml ac --corner
+CORNER`` at commit 95cf1d1). The margin to each limit is about 0.5%, and it rests on the kit's head
+model, whose resistance has no temperature coefficient. The crossing of section 22 moved to 0.0992
+and 0.1723 mA/V. With typical transistors the poly width does not help, and the transfer is
+0.1701 mA/V at -40 C with the passives low and 0.1004 mA/V at 85 C with them high (crossing corners
+typical_cold_rc_low and typical_hot_rc_high), a listed miss.
+
+55. PB loop operating point in range B
+======================================
+
+With the new core, gmin and source stepping failed in range B at tt in bench ac, and in bench stab
+for the top netlist, and the transient fallback ended short of ready, so neither bench gave figures
+at tt. Every retry of the input guesses failed alike. The operating point converged once PB, NB and
+the PB follower's drain were given first guesses near their settled levels (0.48 V, 0.82 V and
+1.06 V, taken to zero when the supply ramps from 0). Those nodesets are now included by every bench
+that uses the harness, and the stab bench's top netlist carries them too. The same nodesets on the
+probed copy of bench stab broke its range B operating point at tt, so that copy has none.
+
+In bench leak the nodesets moved the failure instead. With them its operating point at gmin
+1e-16 S failed at tt in range A, and without them its first operating point failed at tt in range B.
+In both cases the same operating point, solved again from the failed point, converged and was
+ready, so bench leak has no nodesets and solves a point short of ready once more, at its first
+operating point and at the first one after each cut of gmin. Whole-bench runs at tt, slow_cold and
+fast_hot then gave every leak figure (``signoff sim signoff/bielec.toml leak``, extracted core).
+
+56. R_p of the model bench from a false operating point
+=======================================================
+
+In the first whole run on the new core the model bench gave R_P of 2333 Ohm at fast_hot and 4387 Ohm
+at slow_cold, and model_gm_a and model_agreement failed there. At gmin 1e-21 S the operating points
+of the 1 mV and 2 mV steps failed, or converged on a false point, at scattered input levels within a
+few microvolts, and the current step read was some 1e-6 A. The bench now marks a current step above
+1 nA per mV as a failed pair, which no leakage path passes, and tries steps of 1.1, 1.2, 0.9 and 1.5
+mV in turn. At fast_hot the 1.1 mV steps give 7.94 GOhm, against 7.96 GOhm from bench leak. At
+slow_cold they give 1.27e15 Ohm at both gmin values, while 1.05, 1.2 and 0.9 mV steps gave 1.7e14 to
+4.2e14 Ohm, so the model's R_P at -40 C is known only to within a decade. It sets no figure that the
+model bench judges, though the records' high-pass corner at slow_cold follows it, and bench leak
+reads 3.4e14 Ohm there from its settle.

@@ -7,6 +7,7 @@ bielec model amp: range A transfer of the whole amplifier at 1 kHz
 .include cells.spice
 .include spice/bielec.spice
 .include benches/harness.spice
+.include benches/bias_guess.spice
 
 * EN high, RANGE low, from kit inverters
 Ven en_n 0 0
