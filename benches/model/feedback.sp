@@ -37,11 +37,6 @@ let fp1 = 0
 let inp0 = 0
 let inn0 = 0
 let cta = 0
-let rise = 0
-let level_p = 0
-let level_n = 0
-let rp = 0
-let swing = 0
 
 * R1 from a 10 mV step on FP
 op
@@ -69,47 +64,22 @@ echo "ct_b_f = $&ctb"
 alter vsela dc = $&vs
 alter vselb dc = 0
 
-* R_p from steps of 1 mV and 2 mV above each input's level, gmin cut twice
-* to show it no longer counts; the leakage itself is far below the default
-* gmin. At -40 C the current step is some 1e-17 A, so the current tolerance
-* and the relative tolerance are cut with gmin; at the default tolerances
-* the figure moved by up to 29% between the two gmin values from noise
-* alone. At gmin 1e-21 S Newton fails, or settles on a false solution, at
-* scattered input levels, and ngspice's transient fallback then reads the
-* capacitors' charging current. A current step above 1 nA per mV, which no
-* leakage path passes, therefore marks a failed pair of steps, and steps of
-* 1.1, 1.2, 0.9 and 1.5 mV are tried in turn.
+* R_p from the input conductance at 1 uHz, gmin cut twice to show it no
+* longer counts; the leakage itself is far below the default gmin. At -40 C
+* the pfets conduct some 2e-15 S, and a current step between two operating
+* points scattered over a decade with the step, while the small-signal
+* conductance needs no difference. The current tolerance and the relative
+* tolerance are cut with gmin.
 option gminfactor=2 abstol=1e-24 reltol=1e-6
+alter vinp dc = $&inp0
+alter vinn dc = $&inn0
 foreach g 1e-21 1e-22
   option gmin=$g
-  let rp[0] = 0
-  foreach scale 1 1.1 1.2 0.9 1.5
-    if rp > 0
-      break
-    end
-    let rise[0] = $scale*1m
-    let level_p[0] = inp0 + rise
-    let level_n[0] = inn0 + rise
-    alter vinp dc = $&level_p
-    alter vinn dc = $&level_n
-    op
-    let held[1] = i(vinp)
-    let held[2] = i(vinn)
-    let level_p[0] = inp0 + 2*rise
-    let level_n[0] = inn0 + 2*rise
-    alter vinp dc = $&level_p
-    alter vinn dc = $&level_n
-    op
-    let swing[0] = abs(i(vinp) - held[1]) + abs(i(vinn) - held[2])
-    if swing < 2e-6*rise
-      let rp[0] = 2*rise/swing
-    else
-      echo "note: R_p steps of $scale mV at gmin $g S gave $&swing A; a failed operating point"
-    end
-  end
-  if rp > 0
-    echo "rp_ohm_gmin$g = $&rp"
-  end
+  op
+  ac lin 1 1u 1u
+  let conductance = abs(real(i(vinp))) + abs(real(i(vinn)))
+  let rp = 2/conductance
+  echo "rp_ohm_gmin$g = $&rp"
 end
 .endc
 .end
