@@ -7,14 +7,15 @@ bielec crossing corners
 
 bielec is signed off at three corners: tt, slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges of
-supply (1.62 to 1.98 V) and temperature (-40 to 85 C) also allow corners in which supply or the
-passives move against the transistors. The benches ac, offset, stab and startup were run once at four
-such crossings. Two of them miss the range A transfer row (section 8).
+supply (1.62 to 1.98 V) and temperature (-40 to 85 C) also allow corners in which supply, the
+passives or temperature move against the transistors. The benches ac, offset, stab and startup were
+run once at four such crossings, and bench ac at four more. The range A transfer misses at four of
+the eight (section 8).
 
 2. Corners
 ==========
 
-The four crossings are listed below. Each is a corner of the configuration bielec_crossings, which
+The crossings are listed below. Each is a corner of the configuration bielec_crossings, which
 includes the sign-off configuration and adds these corners only.
 
 .. list-table::
@@ -46,12 +47,31 @@ includes the sign-off configuration and adds these corners only.
      - 1.62 V
      - -40 C
      - low
+   * - fast_cold_rc_low
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - slow_hot_rc_high
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - typical_cold_rc_low
+     - tt
+     - 1.8 V
+     - -40 C
+     - low
+   * - typical_hot_rc_high
+     - tt
+     - 1.8 V
+     - 85 C
+     - high
 
 3. Runs
 =======
 
-Each bench was run once at each corner, 16 runs in all, by the command below with BENCH and CORNER
-filled in::
+Each bench was run once at each corner by the command below with BENCH and CORNER filled in::
 
     signoff sim crossings/bielec_crossings.toml BENCH --corner CORNER --samples 0 -j 2 --out /tmp/cross/BENCH_CORNER
 
@@ -60,81 +80,90 @@ runs that way. Every run ended with the line "Not a sign-off. Schematic of sky13
 bielec_bias, bielec_inbias, bielec_stage2, bielec_out and 1 more", and ``signoff sim`` judged each row
 "on the schematic". The core in these runs is its netlist extracted by Magic from the drawn layout,
 the control logic is its synthesised netlist, and the other blocks are their schematics. Every figure
-below is therefore schematic with the extracted core. The 16 runs used one and the same set of
-netlists, with the bias block of revision 5a07289. The release timer in that block was changed
-afterwards (larger timer devices and mirrors, a held acknowledge comparator). That change does not
-touch PB, NB or VREF, and sections 4 to 7 were not rerun on it. Bench toneon in section 9 ran on the
-changed block. Bench ac was run again at fast_hot_rc_high and slow_cold_rc_low on the design with
-the headroom changes of bielec design failures, sections 34 to 37, and the transfer, ratio and
-high-pass figures of those two columns in section 4 come from that run. Its vfi figures are the
-earlier run's, because vfi is now printed by bench leak, which was not run at the crossings.
+below is therefore schematic with the extracted core.
+
+Bench ac was run at all eight crossings on commit 95cf1d1, with R1 as 25 strips and Ct in 2 pF units
+(bielec design failures, section 54), by the same command with ``-j 1``. The benches offset, stab and startup (sections 5 to 7) ran at
+the first four crossings on the core as it was before that change, with R1 as two long strips and Ct
+in 1 pF units, and with the bias block of revision 5a07289. The release timer in that block was
+changed afterwards (larger timer devices and mirrors, a held acknowledge comparator). That change
+does not touch PB, NB or VREF. Sections 5 to 7 were not rerun on either change, and bench toneon in
+section 9 ran on the changed bias block with the earlier core.
 
 With ``--samples 0`` no mismatch sample is drawn, so offset gives the nominal offset only and the
 specification's offset row (3 sigma of 30 seeds) is not judged. The benches noise, psrr, idd, thd,
-func, leak, overrange, rangeab, rangeba and window were not run at the crossings. The mode change
-under sound (bench toneon) at the crossings is run separately (section 9).
+func, leak, overrange, rangeab, rangeba and window were not run at the crossings, and offset, stab,
+startup and toneon were not run at the last four. The mode change under sound (bench toneon) at the
+crossings is run separately (section 9).
 
 4. Transfer and high-pass corner
 ================================
 
-The bench ac gave the figures below (schematic with the extracted core, runs ac_slow_cold_hv,
-ac_fast_hot_lv, ac_fast_hot_rc_high and ac_slow_cold_rc_low). Each cell holds the figure and, where a
-row judges it, the verdict of ``signoff sim`` at that corner. The limits of transfer_a, ratio and fhp
-are the specification's, and vfi is a project row.
+The bench ac gave the figures below (schematic with the extracted core of commit 95cf1d1, runs
+ac_CORNER). The limits of transfer_a (0.10125 to 0.16875 mA/V), ratio (0.49 to 0.51) and fhp (at
+most 100 Hz) are the specification's. Range B has no transfer row of its own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 13 13 13 13 8
+   :widths: 24 16 16 14 14 14
 
-   * - Figure (row)
-     - Limit
-     - slow_cold_hv
-     - fast_hot_lv
-     - fast_hot_rc_high
-     - slow_cold_rc_low
-     - Unit
-   * - gm_a, range A transfer at 1 kHz (transfer_a)
-     - 0.10125 to 0.16875
-     - 0.1047, met
-     - 0.1641, met
-     - 0.09743, missed
-     - 0.1765, missed
-     - mA/V
-   * - gm_b, range B transfer at 1 kHz
-     - no row
-     - 0.05272
-     - 0.08273
-     - 0.04901
-     - 0.08909
-     - mA/V
-   * - ratio_ba, range B over range A (ratio)
-     - 0.49 to 0.51
-     - 0.5036, met
-     - 0.5041, met
-     - 0.5030, met
-     - 0.5048, met
-     -
-   * - fhp_a, high-pass corner, range A (fhp)
-     - at most 100
-     - 0.278, met
-     - 5.89, met
-     - 4.65, met
-     - 0.353, met
-     - Hz
-   * - fhp_b, high-pass corner, range B
-     - no row
-     - 0.0876
+   * - Corner
+     - gm_a (mA/V), transfer_a
+     - gm_b (mA/V)
+     - ratio_ba, ratio
+     - fhp_a (Hz), fhp
+     - fhp_b (Hz)
+   * - slow_cold_hv
+     - 0.10473, met
+     - 0.05273
+     - 0.5034, met
+     - 0.280, met
+     - 0.0880
+   * - fast_hot_lv
+     - 0.16334, met
+     - 0.08231
+     - 0.5039, met
+     - 5.90, met
      - 2.44
-     - 1.92
+   * - fast_hot_rc_high
+     - 0.09922, missed
+     - 0.04989
+     - 0.5028, met
+     - 4.67, met
+     - 1.93
+   * - slow_cold_rc_low
+     - 0.17230, missed
+     - 0.08693
+     - 0.5045, met
+     - 0.353, met
      - 0.111
-     - Hz
-   * - vfi, largest F to INP difference (vfi)
-     - within 10
-     - 0.00078, met
-     - 0.000023, met
-     - 0.000052, met
-     - 0.00079, met
-     - mV
+   * - fast_cold_rc_low
+     - 0.16796, met
+     - 0.08467
+     - 0.5041, met
+     - 0.353, met
+     - 0.111
+   * - slow_hot_rc_high
+     - 0.10174, met
+     - 0.05118
+     - 0.5030, met
+     - 4.67, met
+     - 1.93
+   * - typical_cold_rc_low
+     - 0.17015, missed
+     - 0.08581
+     - 0.5043, met
+     - 0.353, met
+     - 0.111
+   * - typical_hot_rc_high
+     - 0.10044, missed
+     - 0.05052
+     - 0.5030, met
+     - 4.67, met
+     - 1.93
+
+The largest F to INP difference (vfi) is printed by bench leak, which was not run at the crossings.
+On the earlier core bench ac printed it at the first four crossings, at most 0.00079 mV.
 
 5. Offset
 =========
@@ -327,8 +356,8 @@ common modes and both F to IN differences stay within 5 mV of their operating-po
 8. Rows missed
 ==============
 
-The table below lists the rows missed at the crossings (schematic with the extracted core). The limit
-is the specification's.
+The table below lists the rows missed at the crossings (schematic with the extracted core of commit
+95cf1d1). The limit is the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -341,27 +370,38 @@ is the specification's.
      - Run
    * - transfer_a
      - fast_hot_rc_high
-     - 0.09743 mA/V
+     - 0.09922 mA/V
      - 0.10125 to 0.16875 mA/V
      - ac_fast_hot_rc_high
    * - transfer_a
      - slow_cold_rc_low
-     - 0.1765 mA/V
+     - 0.1723 mA/V
      - 0.10125 to 0.16875 mA/V
      - ac_slow_cold_rc_low
+   * - transfer_a
+     - typical_cold_rc_low
+     - 0.1701 mA/V
+     - 0.10125 to 0.16875 mA/V
+     - ac_typical_cold_rc_low
+   * - transfer_a
+     - typical_hot_rc_high
+     - 0.1004 mA/V
+     - 0.10125 to 0.16875 mA/V
+     - ac_typical_hot_rc_high
 
-The two figures are 27.8% below and 30.7% above the nominal 0.135 mA/V. Both runs reached the ready
-state in both ranges on their first solution and the range ratio holds (0.5030 and 0.5048), so the
-amplifier works and its transfer follows Ct R1. Supply moves the transfer little, since slow_cold_hv
-and fast_hot_lv lie within 1.1% of the slow_cold (0.1036 mA/V) and fast_hot (0.1636 mA/V) figures in
-the datasheet (section 4, Electrical characteristics). With the passives at one corner, going from ss
-at -40 C to ff at 85 C lowers the transfer by 6 to 7%. At the signed-off corners that drift works
-against the passive corner, and at these two crossings it adds to it. The two figures differ by a
-factor of 1.81, where the window allows 1.67, and a change of R1 scales both alike. No value of R1
-brings both inside.
+Every run reached the ready state in both ranges on its first solution and the range ratio holds, so
+the amplifier works and its transfer follows Ct R1. R1 Ct spreads by about 1.66 over the passive
+corner at one temperature, and R1's body adds nearly 3% between -40 C and 85 C, where the window spans
+1.67.
+R1's body also follows the poly width of the transistor corner, narrower and higher with ff. That
+moves R1 against the passives with ff and the passives low or ss and them high, where the transfer
+now holds (0.1680 mA/V at fast_cold_rc_low and 0.1017 mA/V at slow_hot_rc_high). With the passives
+against the transistors it moves R1 with them, and the two figures differ by 1.74. With typical
+transistors it does neither, and the two differ by 1.69. A change of R1's length scales every figure
+alike, so no length brings either pair inside, and both stay open with their figures.
 
 In range A at slow_cold_rc_low the stability rows were not measured on the bias block of revision
-5a07289 (section 6). No circuit was changed for these runs.
+5a07289 (section 6). No circuit was changed for the runs of sections 5 to 7 and 9.
 
 9. Mode change at the crossings
 ===============================

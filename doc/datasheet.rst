@@ -18,7 +18,7 @@ capacitors.
 The transfer is i_od / v_m = 2 C_m / (R1 Ct), with i_od the current in the 10 kOhm load between OUTN
 and OUTP. Range A uses Ct = 4 pF and takes 50 mV peak. Range B adds Ct_B for 8 pF and takes 100 mV peak.
 
-The macro contains seven blocks. The core (input pair, Ct_A and Ct_B in 1 pF MIM units, R1 and the
+The macro contains seven blocks. The core (input pair, Ct_A and Ct_B in 2 pF MIM units, R1 and the
 range switches) is drawn. The input bias, the second stage, the output stage, the CMFB and the bias
 block are SPICE netlists, and the control logic is synthesised to sky130_fd_sc_hd cells.
 
@@ -29,8 +29,9 @@ block are SPICE netlists, and the control logic is synthesised to sky130_fd_sc_h
    * - Block
      - Content
    * - core
-     - M1P and M1N (nfet_01v8_lvt, W=100 um, L=2 um, 9 uA each). Ct_A and Ct_B, four 1 pF units each
-       per side in one common-centroid array. R1 (res_high_po, W=1.41 um, two segments of 40.25 um).
+     - M1P and M1N (nfet_01v8_lvt, W=100 um, L=2 um, 9 uA each). Ct_A and Ct_B, two 2 pF units each
+       per side in one common-centroid array. R1 (res_high_po, 25 strips in series, W=0.69 um, 0.51 um
+       between heads).
        Range switches (nfet_01v8, W=1 um) in an isolated p-well on their own side's F.
    * - inbias
      - Anti-parallel diode-connected pfet_01v8 (W=5 um, L=1.6 um, n-well on F) from each input to its
@@ -80,8 +81,8 @@ The ports are listed below in the order of the subcircuit ``bielec``.
      - One supply of 1.62 to 1.98 V.
 
 The leakage limit comes from bench leak, which runs with gmin a thousand times below the pfets' own
-conductance. The stated limit moves the output by 0.634 uA at tt and 0.688 uA at fast_hot. The largest
-one-sided leakage that keeps the output within 1 uA is 6.31 fA at 27 C and 2.12 pA at 85 C. Both are
+conductance. The stated limit moves the output by 0.632 uA at tt and 0.685 uA at fast_hot. The largest
+one-sided leakage that keeps the output within 1 uA is 6.32 fA at 27 C and 2.13 pA at 85 C. Both are
 simulated on the amplifier with the extracted core by ``signoff run signoff/bielec.toml``.
 
 3. Operating conditions
@@ -117,7 +118,7 @@ The figures of this datasheet are simulated at the three corners below.
 =============================
 
 Every figure in this section comes from ``signoff run signoff/bielec.toml``, run by the project's CI
-on commit 06eb13f in a clean clone. Each bench simulates
+on commit 29496a9 in a clean clone. Each bench simulates
 the amplifier with the core extracted from its layout and the other blocks from their netlists, with
 the control logic as its synthesised netlist. The sign-off tool reports the rows as met on the
 schematic, because only the core has a layout. A row with several cases (range, tone, pulse width)
@@ -138,113 +139,113 @@ sections 7 and 8. The table below holds the rows judged at every corner.
    * - Range A transfer at 1 kHz (transfer_a)
      - 0.10125 to 0.16875 mA/V
      - 0.1290
-     - 0.1047
-     - 0.1644
+     - 0.1046
+     - 0.1635
      - mA/V
      - ac
    * - Range B transfer at 1 kHz
      -
-     - 0.06498
-     - 0.05271
-     - 0.08286
+     - 0.06495
+     - 0.05268
+     - 0.08239
      - mA/V
      - ac
    * - Range ratio B over A (ratio)
      - 0.49 to 0.51
-     - 0.5037
-     - 0.5036
-     - 0.5041
+     - 0.5034
+     - 0.5034
+     - 0.5039
      -
      - ac
    * - Input noise, 100 Hz to 10 kHz, range A (noise_a)
      - at most 15 uV rms
-     - 5.916
-     - 6.436
-     - 5.621
+     - 5.914
+     - 6.432
+     - 5.628
      - uV rms
      - noise
    * - High-pass corner, range A (fhp)
      - at most 100 Hz
-     - 0.326
-     - 0.278
-     - 5.89
+     - 0.327
+     - 0.280
+     - 5.90
      - Hz
      - ac
    * - High-pass corner, range B
      -
      - 0.104
-     - 0.0876
+     - 0.0880
      - 2.44
      - Hz
      - ac
    * - Phase margin, differential loop, worse range (pm_dm)
      - at least 45 deg
-     - 86.36
-     - 86.08
-     - 86.56
+     - 86.38
+     - 86.11
+     - 86.53
      - deg
      - stab
    * - Phase margin, input CM loop, worse range (pm_cmi)
      - at least 45 deg
-     - 90.19
-     - 95.80
-     - 84.54
+     - 90.14
+     - 95.76
+     - 84.46
      - deg
      - stab
    * - Phase margin, output CM loop, worse range (pm_cmo)
      - at least 45 deg
      - 75.14
-     - 75.70
+     - 75.68
      - 80.72
      - deg
      - stab
    * - Closed loop of the stability bench against the top netlist, worse range (stab_closed_loop)
      - within 0.5%
-     - 0.0034
-     - -0.00023
-     - 0.00009
+     - -0.00026
+     - 0.00079
+     - -0.0001
      - %
      - stab
    * - Start-up, worse range (startup)
      - at most 5 ms
-     - 0.1150
-     - 0.1110
-     - 0.1170
+     - 0.1147
+     - 0.1109
+     - 0.1168
      - ms
      - startup
    * - THD at full scale, worse range (thd_stretch)
      - at most 1% (stretch)
      - 0.0100
      - 0.0096
-     - 0.0192
+     - 0.0184
      - %
      - thd
    * - Lowest V_DS of Mo1 and Mo2 at full scale, range A
      -
-     - 371.9
-     - 453.2
+     - 371.7
+     - 452.9
      - 299.1
      - mV
      - thd
    * - Ratio after a live range change (func_corners)
      - 0.49 to 0.51
-     - 0.5068
-     - 0.5073
-     - 0.5075
+     - 0.5065
+     - 0.5072
+     - 0.5072
      -
      - func
    * - Largest F to INP difference, gmin cut, both ranges (vfi, vfi_cold)
      - within 10 mV
-     - 0.0240
+     - 0.0131
      - open
-     - 0.00016
+     - 0.00021
      - mV
      - leak
    * - Ring driven at three times full scale, worse range (overrange_ring)
      - at most 0.2 uA
      - 0.0584
      - 0.0772
-     - 0.0308
+     - 0.0304
      - uA
      - overrange
    * - PB above VSS (headroom_pb)
@@ -265,21 +266,21 @@ sections 7 and 8. The table below holds the rows judged at every corner.
      - at least 100 mV
      - 294.2
      - 172.1
-     - 160.7
+     - 160.6
      - mV
      - headroom
    * - Supply rejection at 1 kHz, nominal (psrr_corners)
      - at least 46 dB
      -
-     - 98.00
-     - 98.38
+     - 98.44
+     - 97.83
      - dB
      - psrr
 
 The high-pass corners at tt and slow_cold are set by ngspice's gmin of 1e-12 S on the junctions at
-INP and X, so they are upper bounds. With gmin cut, the model bench finds R_P of 3180 GOhm at tt and
-144,000 GOhm at slow_cold, which puts the range A corner at 0.0126 Hz and 0.00024 Hz (bielec records,
-section 5). At fast_hot, where R_P is 7.98 GOhm, bench ac gives 5.89 Hz and the model 5.55 Hz.
+INP and X, so they are upper bounds. With gmin cut, the model bench finds R_P of 3122 GOhm at tt and
+8.87e7 GOhm at slow_cold, which puts the range A corner at 0.0126 Hz and 3.9e-7 Hz (bielec records,
+section 5). At fast_hot, where R_P is 7.99 GOhm, bench ac gives 5.90 Hz and the model 5.55 Hz.
 
 The rows judged at tt alone are listed below (same run, amplifier with the extracted core).
 
@@ -297,7 +298,7 @@ The rows judged at tt alone are listed below (same run, amplifier with the extra
      - idd
    * - Input noise, stretch goal (noise_stretch)
      - at most 8 uV rms
-     - 5.916 uV rms
+     - 5.914 uV rms
      - noise
    * - Range A transfer in a transient with the logic acting (func_typ)
      - 0.1215 to 0.1485 mA/V
@@ -305,15 +306,15 @@ The rows judged at tt alone are listed below (same run, amplifier with the extra
      - func
    * - Supply rejection at 1 kHz, worst of 30 seeds (psrr)
      - at least 46 dB
-     - 79.10 dB
+     - 82.32 dB
      - psrr
    * - Offset, mean plus and minus 3 sigma of 30 seeds (offset)
      - within 1 uA
-     - -0.275 to +0.249 uA
+     - -0.263 to +0.273 uA
      - offset
    * - Range ratio, 30 seeds (ratio_mismatch)
      - 0.49 to 0.51
-     - 0.5036 to 0.5037
+     - 0.5034 to 0.5035
      - ac
 
 The input leakage rows are listed below (same run, amplifier with the extracted core, gmin cut as in
@@ -331,32 +332,34 @@ section 2, and at slow_cold from the settle of section 11).
      - Unit
    * - Output with the stated port leakage into INP alone (leak_port, leak_port_cold)
      - within 1
-     - 0.635
-     - 0.313
-     - 0.689
+     - 0.632
+     - 0.216
+     - 0.685
      - uA
    * - Change of the figures with gmin cut tenfold again (leak_gmin, leak_gmin_cold)
      - at most 5
-     - 0.398
-     - 0.563
-     - 0.0552
+     - 0.151
+     - 0.341
+     - 0.0539
      - %
    * - R_p of the INP side (leak_rp, leak_rp_cold)
      - at least 6
-     - 3117
-     - 226745
+     - 3108
+     - 343105
      - 7.96
      - GOhm
    * - Output with 0.9 pA into INP alone (leak_offset)
      - within 1
-     - 9.31, missed
+     - 9.28, missed
      - 11.6, missed
-     - 0.49
+     - 0.42
      - uA
 
-R1 is 19.10 kOhm at tt (model bench, block run of the feedback network), where the specification gives
-18.5 kOhm. Its length of 80.5 um was
-centred on the extracted core so that the transfer window holds at every corner with Ct at 4.00 pF.
+R1 is 19.15 kOhm at tt (model bench, block run of the feedback network), where the specification gives
+18.5 kOhm. It is 25 res_high_po strips of 0.69 um with 0.51 um between heads, and the heads, which
+carry no temperature coefficient in the kit's model, make about half of it (bielec design failures,
+section 54). Its strip length was centred on the extracted core so that the transfer window holds at
+every corner with Ct at 4.00 pF.
 
 5. Mode changes and the release window
 ======================================
@@ -396,49 +399,49 @@ after the window has closed (same run, amplifier with the extracted core).
      - Unit
    * - EN raised under a 1 kHz tone, 20 ms later, worse range (toneon_offset)
      - within 1
-     - -0.0255
-     - -0.00619
-     - -0.0168
+     - -0.0289
+     - -0.00596
+     - -0.0266
      - uA
    * - Same, after the window has closed (toneon_closed)
      - within 1
-     - -0.00227
+     - 0.00248
      - -0.00424
-     - 0.00973
+     - 0.00467
      - uA
    * - Same with a 100 Hz tone, range A (toneon_closed_100hz)
      - within 1
-     - 0.0230
-     - -0.0418
-     - 0.0547
+     - -0.0455
+     - -0.0455
+     - 0.0703
      - uA
    * - RANGE A to B, or a pulse of 100 ns or 1 us, 20 ms later (rangeab_offset)
      - within 1
-     - -0.0231
-     - -0.00594
-     - -0.00696
+     - -0.0259
+     - -0.00557
+     - -0.0115
      - uA
    * - Same, after the window has closed (rangeab_closed)
      - within 1
-     - 0.00534
-     - 0.00339
-     - -0.00907
+     - -0.00503
+     - 0.00498
+     - -0.00479
      - uA
    * - RANGE B to A at a tone peak, 20 ms later (rangeba_offset)
      - within 1
-     - -0.0160
-     - -0.00439
-     - -0.00451
+     - -0.0178
+     - -0.00430
+     - -0.00697
      - uA
    * - Same, after the window has closed (rangeba_closed)
      - within 1
-     - 0.00534
-     - 0.00333
-     - 0.00205
+     - -0.00489
+     - 0.00498
+     - -0.00400
      - uA
 
-In bench toneon, where power comes up at 0 and EN rises at 0.2 ms, SOFT rises at 0.29 to 0.33 ms and
-is driven off at 88.3 ms at tt, 105.5 ms at slow_cold and 71.0 to 71.4 ms at fast_hot.
+In bench toneon, where power comes up at 0 and EN rises at 0.2 ms, SOFT rises at 0.32 to 0.33 ms and
+is driven off at 85.8 ms at tt, 104.4 to 105.1 ms at slow_cold and 70.2 ms at fast_hot.
 
 The handshake and the window are measured by bench window, which runs the bias block and the control
 logic alone from their netlists (schematic), with PB, NB and SOFT loaded as the amplifier loads them
@@ -448,7 +451,7 @@ EN low for 200 us from a time while REQ or ACK is high, and a supply ramp of 1 m
 The window runs from the last change until SOFT is driven off, and the restart figure is the distance
 of the timer from its on level when ACK falls. Timing figures are printed only from runs whose
 handshake was clean. The table below gives the worst case at each corner from the sign-off run of
-section 4, made with the acknowledge comparator at 90% of the timer's on level.
+section 4, made with the acknowledge comparator at 80% of the timer's on level.
 
 .. list-table::
    :header-rows: 1
@@ -462,21 +465,21 @@ section 4, made with the acknowledge comparator at 90% of the timer's on level.
      - Unit
    * - Release window from the last change (window_length)
      - at least 50
-     - 84.49
-     - 101.96
-     - 69.44
+     - 84.17
+     - 101.89
+     - 69.05
      - ms
    * - Timer at the acknowledge (window_restart)
      - at most 10
-     - 1.91
-     - 1.23
-     - 2.71
+     - 4.32
+     - 2.47
+     - 5.79
      - mV
    * - Window after RDY, mean less 3 sigma of 30 seeds (window_mismatch)
      - at least 50
      -
      -
-     - 64.31
+     - 63.73
      - ms
    * - Falls of REQ less the requests, eight cases (window_requests)
      - 0
@@ -487,13 +490,13 @@ section 4, made with the acknowledge comparator at 90% of the timer's on level.
    * - Lowest ACK peak (window_ack_peak)
      - at least 90
      - 100.2
-     - 100.3
+     - 100.1
      - 100.2
      - % of VDD
    * - Shortest time of ACK above 0.9 VDD (window_ack_high)
      - at least 1
      - 8.15
-     - 9.91
+     - 9.92
      - 7.11
      - us
    * - Latch output from its rail at the end (window_latch)
@@ -503,13 +506,12 @@ section 4, made with the acknowledge comparator at 90% of the timer's on level.
      - 4.9e-6
      - % of VDD
 
-In that run 15 of the 30 mismatch seeds at slow_cold never raised ACK, because the timer's copies
-stayed short of 90% of the on level. The comparator now trips at 80% (bielec design failures,
-section 46). With it, the 30 seeds at slow_cold (case 1) acknowledged every request, with ACK
+With a comparator at 90%, 15 of the 30 mismatch seeds at slow_cold never raised ACK, because the
+timer's copies stayed short of that level (bielec design failures, section 46). With the comparator
+at 80%, the 30 seeds at slow_cold (case 1) acknowledged every request in the sign-off run, with ACK
 peaking at 100.0% of VDD or more, above 0.9 VDD for at least 9.70 us, and the timer within 1.4 mV of
-its on level. Runs of the eight cases and the whole window at tt and fast_hot with the 80% comparator were
-clean, with windows of 85.52 and 69.90 ms and the timer within 4.4 mV and 5.9 mV of its on level. The 30 seeds at fast_hot, which share the runs of window_mismatch, were clean in
-the sign-off run, with ACK above 0.9 VDD for at least 6.82 us.
+its on level. The 30 seeds at fast_hot, which share the runs of window_mismatch, were clean as well,
+with ACK peaking at 100.0% of VDD or more and above 0.9 VDD for at least 6.82 us.
 
 6. Overload
 ===========
@@ -562,12 +564,16 @@ SOFT with the delays of the transistor runs (section 8). Every parameter is a mo
 
 The model bench (bench model of ``signoff run signoff/bielec.toml``) takes the parameters at each
 corner from block simulations: R1, Ct_A, Ct_B and R_P from the core and the input bias alone with
-their nodes held at the amplifier's operating point (R_P with gmin cut to 1e-21 and then 1e-22 S),
+their nodes held at the amplifier's operating point (R_P as the inverse of the input conductance at
+1 uHz, with gmin cut to 1e-21 and then 1e-22 S),
 COPY, G_F, G_OUT and I_CLIP from the output stage and the CMFB alone, and the operating point, the
 offset, the input noise and the loop gain from the blocks wired as in the amplifier with balanced
 Tian probes at F. It then runs the model at 1 kHz in range A under Icarus Verilog and the whole
 amplifier in an .ac at the same corner, and compares the two. The core is extracted from its layout
-and the other blocks are their netlists. The parameters it found are listed below.
+and the other blocks are their netlists. The parameters it found, in its run by ``make
+records-params`` on the design of section 4, are listed below. At slow_cold the held levels put F at
+INP, so R_P there is set by the leakage pfets' conductance at zero bias, far above the 343,105 GOhm
+that bench leak reads once its settle has moved F above INP (bielec design failures, section 56).
 
 .. list-table::
    :header-rows: 1
@@ -580,75 +586,75 @@ and the other blocks are their netlists. The parameters it found are listed belo
      - Unit
      - Block run
    * - R1
-     - 19.10
-     - 20.96
-     - 16.95
+     - 19.15
+     - 21.07
+     - 17.05
      - kOhm
      - feedback
    * - Ct_A per side
-     - 4.068
-     - 4.574
-     - 3.594
+     - 4.055
+     - 4.550
+     - 3.590
      - pF
      - feedback
    * - Ct_B per side
-     - 4.012
-     - 4.510
-     - 3.542
+     - 4.007
+     - 4.493
+     - 3.545
      - pF
      - feedback
    * - R_P per side
-     - 3180
-     - 461200
-     - 7.978
+     - 3122
+     - 8.869e7
+     - 7.991
      - GOhm
      - feedback
    * - Mo2 over Mo1 (COPY)
-     - 1.0007
-     - 0.9995
-     - 1.0018
+     - 1.0006
+     - 0.9997
+     - 1.0020
      -
      - out
    * - Conductance at F, per side (G_F)
-     - 0.805
-     - 0.900
-     - 0.832
+     - 0.881
+     - 0.993
+     - 0.897
      - uS
      - out
    * - Conductance at OUT, per side (G_OUT)
-     - 0.784
-     - 0.890
-     - 0.772
+     - 0.847
+     - 0.965
+     - 0.820
      - uS
      - out
    * - Bias of Mo2, the clip level (I_CLIP)
-     - 10.05
-     - 9.91
-     - 10.14
+     - 10.09
+     - 10.06
+     - 10.12
      - uA
      - out
    * - Offset, no mismatch (I_OS)
-     - 0.000018
-     - 0.000016
-     - -0.000002
+     - -0.0000014
+     - -0.0000036
+     - -0.0000005
      - uA
      - loop
    * - Differential loop gain at 1 kHz
-     - 48.89
-     - 51.18
-     - 44.84
+     - 48.90
+     - 51.28
+     - 45.88
      - dB
      - loop
    * - Its single pole (LOOP_POLE)
-     - 2056
-     - 2001
-     - 2338
+     - 2050
+     - 1982
+     - 2334
      - Hz
      - loop
    * - Input noise, 100 Hz to 10 kHz
-     - 5.974
+     - 5.914
      - 6.432
-     - 5.722
+     - 5.629
      - uV rms
      - loop
 
@@ -666,28 +672,28 @@ The rows of the model are listed below (same run).
      - Unit
    * - Range A transfer at 1 kHz, transistors (bench model)
      -
-     - 0.12899
-     - 0.10456
-     - 0.16421
+     - 0.12902
+     - 0.10465
+     - 0.16352
      - mA/V
    * - Range A transfer at 1 kHz, model (model_gm_a)
      - 0.10125 to 0.16875
-     - 0.12889
-     - 0.10449
-     - 0.16409
+     - 0.12897
+     - 0.10461
+     - 0.16348
      - mA/V
    * - Model against transistors (model_agreement)
      - within 3
-     - -0.077
-     - -0.074
-     - -0.070
+     - -0.033
+     - -0.033
+     - -0.027
      - %
 
 The model's long records (linearity over level, a long output spectrum with the noise term and the
 high-pass response down to 1 Hz at each corner) are make targets outside CI, written up in bielec
 records. Below the clip the model is linear to six digits, and its THD stays at the numerical floor,
 so it holds none of the transistors' distortion (section 6). The noise over 100 Hz to 10 kHz of a
-one-second record at tt, 5.96 uV, agrees with the bench's 5.97 uV within the record's scatter.
+one-second record at tt, 5.90 uV, agrees with the bench's 5.91 uV within the record's scatter.
 
 8. Control logic
 ================
@@ -700,7 +706,7 @@ cells, three of them dlrtp_1 latches placed in the source, and ngspice simulates
 Bench rtl runs two self-checking testbenches and a reset test. The model's testbench drives power-up
 in each range, live RANGE changes both ways, RANGE pulses of 100 ns and 1 us, a change inside an open
 window and one while ACK is high, a burst of RANGE edges, and EN dropped while REQ and while ACK is
-high, with about 456,500 checks of the switch states, the handshake, the window's length, the
+high, with about 445,000 checks of the switch states, the handshake, the window's length, the
 transfer in each range against the model's own equations within 0.1%, and the mean output after each
 change. The logic's own testbench drives bielec_ctrl against the handshake as specified, in directed
 scenes and 20,000 random steps from each of five fixed seeds, with about 117,000 checks a seed and
@@ -779,11 +785,11 @@ The results of both benches are listed below (same run).
 9. Layout
 =========
 
-The core is drawn by a klayout.db script and measures 174.7 um by 196.2 um (34267 um2). Ct_A and Ct_B
-of both sides are 16 MIM units in one common-centroid array inside a ring of dummy units. F and X
-lines of one side never share a channel. The input pair (20 fingers a device, interleaved with a dummy
-at each end) and R1 lie below the array, and the range switches sit in their isolated p-wells at its
-lower corners.
+The core is drawn by a klayout.db script and measures 163.3 um by 251.7 um (41108 um2). Ct_A and Ct_B
+of both sides are eight 2 pF MIM units in one common-centroid array of four rows by two inside a ring
+of dummy units. F and X lines of one side never share a channel. The input pair (20 fingers a device,
+interleaved with a dummy at each end) and R1 (25 strips joined head to head on li) lie below the
+array, and the range switches sit in their isolated p-wells at its lower corners.
 
 .. image:: img/bielec_core.png
 
@@ -802,13 +808,13 @@ Its results are listed below (core alone, extracted).
      - no violation
    * - netgen LVS
      - match
-     - 24 devices and 12 ports match
+     - 39 devices and 12 ports match
    * - Range ratio of the core, INP to FP admittance (core_ratio)
      - 0.49 to 0.51
-     - 0.50108 to 0.50131 over the corners
+     - 0.50082 to 0.50098 over the corners
    * - Area (bielec_core.area_um2)
      -
-     - 34267 um2
+     - 41108 um2
 
 10. Typical curves
 ==================
@@ -839,48 +845,52 @@ thd at levels of 0.1 to 2 times full scale, ``make records-thd``):
 The architecture (bielec architecture, section 4) places Cc with a series Rz from G to F. A plain Cc
 fed G forward into F, and once Mo1 neared cut-off the loop rang at each clip edge. Cc is therefore
 driven from F through a pfet_01v8_lvt source follower (W=100 um, L=0.5 um), which passes F to Cc and
-nothing back. The supply current is 111.7 uA at tt, above the architecture's budget of 80 uA (bielec
+nothing back. The supply current is 112.1 uA at tt, above the architecture's budget of 85 uA (bielec
 architecture, section 5), mostly because of the followers' 17 uA a side. It is within the
 specification's 180 uA.
 
 The specification's leakage pfets pass 0.9 pA only at a forward voltage of about 175 mV at 27 C,
 while 1 uA of load current corresponds to about 20 mV of differential F. The 0.9 pA case (row
-leak_offset) is therefore a listed miss, at 9.30 uA at tt and 0.419 uA at fast_hot, and the port
+leak_offset) is therefore a listed miss, at 9.28 uA at tt and 0.417 uA at fast_hot, and the port
 leakage limit is stated per corner instead (section 2).
 
 At -40 C ngspice finds no operating point of the amplifier with gmin below 1e-16 S, while the
 leakage pfets conduct far less. Bench leak therefore settles the inputs by a transient of 8.1e4 s
 started from initial conditions, with gmin cut to 1e-19 S and again to 1e-20 S (bielec design
-failures, section 49). The settle puts F 168.4 mV above INP in range A and 177.2 mV in range B,
+failures, section 49). The settle puts F 162.4 mV above INP in range A and 173.6 mV in range B,
 against 10 mV in row vfi, so vfi_cold is a listed miss. At that point the leakage pfets carry
-1.9e-21 A and the drain junction of a release channel on INP carries 8.1e-18 A forward from its
+1.6e-21 A and the drain junction of a release channel on INP carries 7.0e-18 A forward from its
 p-well on F. The offset moves little, because both sides shift alike. The stated port limit of 5 aA
-gives a load current of 0.313 uA at slow_cold, and 0.9 pA gives 11.6 uA there.
+gives a load current of 0.216 uA at slow_cold, and 0.9 pA gives 11.6 uA there.
 
-The specification's ranges of supply and temperature also allow corners in which supply or the
-passives move against the transistors. Four such crossings were run outside sign-off, as written up
-in bielec crossing corners. The range A transfer follows Ct R1 and misses its window at two of them,
-0.09743 mA/V with ff at 85 C and the passives high, and 0.1765 mA/V with ss at -40 C and the passives
-low (bielec crossing corners, section 8). The two differ by a factor of 1.81 where the window spans
-1.67, so no R1 brings both inside, and the miss stays open with its figures. The range ratio, start-up
-and the mode change under sound (bench toneon) met their rows at every crossing, and the phase margins
-were met wherever the stability bench gave figures (bielec crossing corners, section 6). The benches
-noise, psrr, idd, thd, func, leak, overrange, rangeab, rangeba and window were not run at the
-crossings.
+The specification's ranges of supply and temperature also allow corners in which supply, the passives
+or temperature move against the transistors. Eight such crossings were run outside sign-off, as
+written up in bielec crossing corners. The range A transfer follows Ct R1. It misses its window at
+four of them, 0.09922 mA/V with ff at 85 C and the passives high, 0.1723 mA/V with ss at -40 C and
+the passives low, and with typical transistors 0.1701 mA/V at -40 C with the passives low and
+0.1004 mA/V at 85 C with them high (bielec crossing corners, section 8). The first two differ by a
+factor of 1.74 and the last two by 1.69, where the window spans 1.67, so no length of R1 brings
+either pair inside, and the misses stay open with their figures. The range ratio, start-up and the
+mode change under sound (bench toneon) met their rows at every crossing where they were run, and the
+phase margins were met wherever the stability bench gave figures (bielec crossing corners, section
+6). The benches noise, psrr, idd, thd, func, leak, overrange, rangeab, rangeba and window were not
+run at the crossings.
 
 Every bench that starts from .op cuts ngspice's transient fallback to 10 ns, so an operating point
 that Newton does not find gives no figure. A fallback of 150 ms left F 7 to 32 mV from INP in the
 stability bench at tt, where the true operating point has it within 0.1 mV (bielec design failures,
 sections 39 and 40).
 
-The sign-off run of commit 06eb13f ended with SIGNOFF OPEN for the amplifier and SIGNOFF PASS for
-the core, and took 28 min 58 s on 8 cores. Before it, ngspice's ``reset`` had dropped the benches'
-options, and with them restored mismatch seed 24 of bench ac finds its range B operating point, so
-ratio_mismatch is met (bielec design failures, section 51). The acknowledge comparator trips at 80%
-of the timer's on level (section 5).
+The sign-off run of commit 29496a9 took 32 min 37 s on 8 cores and ended with SIGNOFF OPEN for the
+amplifier, with 59 of 61 items met and the two failures (vfi_cold and leak_offset) listed misses,
+and SIGNOFF PASS for the core. All planted faults were caught. Before that run, ngspice's ``reset`` had
+dropped the benches' options, and with them restored mismatch seed 24 of bench ac finds its range B
+operating point, so ratio_mismatch is met (bielec design failures, section 51). The acknowledge
+comparator trips at 80% of the timer's on level (section 5).
 
 At slow_cold the transfer, the noise and the phase margins were also taken once, outside CI, from
-the settled input DC (bench settled, schematic with the extracted core, with the inputs held at
+the settled input DC, on the core as it was before R1 was cut into strips (bench settled, schematic
+with the extracted core of commit 1ca707d, with the inputs held at
 their settled levels and gmin at 1e-18 S). Against the plain benches the range A transfer is 0.55%
 lower (0.10408 against 0.10466 mA/V) and range B 0.70% lower, the noise is 6.41 against 6.44 uV rms,
 the phase margins move by at most 1.5 degrees (pm_dm 84.6, pm_cmi 94.8, pm_cmo 74.8 degrees at
@@ -893,5 +903,5 @@ enables are no clocks. The THD record on the transistors has no level between 1 
 scale, so the transistors' bend into the clip is not located. The benches were not run at supplies
 or temperatures between the corners, and no figure in this datasheet comes from silicon.
 
-Every open item stands on the project's pending list, and ``signoff run signoff/bielec.toml`` ended
-with SIGNOFF OPEN.
+Every open item stands on the project's pending list, and the spec group of
+``signoff run signoff/bielec.toml`` ended OPEN.

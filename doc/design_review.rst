@@ -1,6 +1,6 @@
-=========================
+==========================
 bielec design review table
-=========================
+==========================
 
 The plan was reviewed before design, again after the first transistor cut, and again after it was
 changed. Each finding is listed below with its failing case, its severity, the fix in the design and
@@ -48,8 +48,8 @@ The table below holds the findings R1 to R9 of the first review.
    * - R5
      - With R1 at 18.5 kOhm the transfer missed its window at fast_hot.
      - Fails a binding row
-     - R1 is res_high_po, W=1.41 um, two straight segments of 40.25 um, re-centred on the extracted
-       corners; Ct stays 4.00 pF.
+     - R1 is res_high_po, 25 strips of W=0.69 um in series, centred on the extracted corners; Ct
+       stays 4.00 pF.
      - Row transfer_a at every corner on the extracted core (0.1290 mA/V at tt).
    * - R6
      - Start-up left Ct charged, and the start-up figure could not see it.
@@ -331,7 +331,7 @@ run that covers it.
      - vfi read from a settle misses its row at slow_cold.
      - Fails a row
      - At slow_cold vfi is a row of its own, vfi_cold, read from the settle free of gmin (P3), where
-       F sits 168.4 mV (range A) and 177.2 mV (range B) above INP. It is a listed miss. The transfer,
+       F sits 162.4 mV (range A) and 173.6 mV (range B) above INP. It is a listed miss. The transfer,
        phase margins and noise at slow_cold were run once from the settled point (bench settled,
        outside CI), and moved by at most 0.7%, 1.5 degrees and 0.5% (bielec design failures,
        section 53).
@@ -344,3 +344,8 @@ run that covers it.
        (bielec design failures, section 39). The stability bench accepts a fallback only within 1 mV
        of the other copy's true operating point (section 40).
      - Every .op bench; bench stab in range B at tt.
+   * - H3
+     - transfer_a missed at ff, -40 C and ss, 85 C, each with its passive corner.
+     - Fails a row
+     - R1 in 25 strips of 0.69 um, Ct in 2 pF units (bielec design failures, section 54).
+     - Bench ac, both crossings.

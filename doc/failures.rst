@@ -640,11 +640,22 @@ fast_hot then gave every leak figure (``signoff sim signoff/bielec.toml leak``, 
 
 In the first whole run on the new core the model bench gave R_P of 2333 Ohm at fast_hot and 4387 Ohm
 at slow_cold, and model_gm_a and model_agreement failed there. At gmin 1e-21 S the operating points
-of the 1 mV and 2 mV steps failed, or converged on a false point, at scattered input levels within a
-few microvolts, and the current step read was some 1e-6 A. The bench now marks a current step above
-1 nA per mV as a failed pair, which no leakage path passes, and tries steps of 1.1, 1.2, 0.9 and 1.5
-mV in turn. At fast_hot the 1.1 mV steps give 7.94 GOhm, against 7.96 GOhm from bench leak. At
-slow_cold they give 1.27e15 Ohm at both gmin values, while 1.05, 1.2 and 0.9 mV steps gave 1.7e14 to
-4.2e14 Ohm, so the model's R_P at -40 C is known only to within a decade. It sets no figure that the
-model bench judges, though the records' high-pass corner at slow_cold follows it, and bench leak
-reads 3.4e14 Ohm there from its settle.
+of its 1 mV and 2 mV steps above the inputs failed, or converged on a false point, at scattered
+input levels within a few microvolts. Steps of other sizes converged at fast_hot, but at slow_cold
+steps of 0.9 to 1.2 mV gave 1.7e14 to 1.3e15 Ohm, and in the planted fault mo2_half_width the two
+gmin values disagreed, so the model bench failed to run there instead of catching the fault. R_P is
+now the inverse of the input conductance at 1 uHz at the held operating point, which needs no
+difference of two solutions. It gives 3.12e12 Ohm at tt and 7.99e9 Ohm at fast_hot, against 3.11e12
+and 7.96e9 Ohm from bench leak, and 8.87e16 Ohm at slow_cold. That is the pfets' conductance at zero
+bias, because the held levels come from the operating point at the default gmin, where F sits at
+INP; bench leak's settle puts F 168 mV above INP and reads 3.4e14 Ohm there.
+
+57. Model bench loop deck on a transient fallback at slow_cold
+==============================================================
+
+With the new core the loop deck of the model bench found no operating point at slow_cold, and its
+fallback, a transient of up to 150 ms, left the inputs unsettled and forward-biased the leakage pfets.
+The model's input noise there came out 7.29 uV rms, against 6.43 uV rms from bench noise, and the
+model bench took about 6 minutes. The loop deck now carries the same first guesses of the PB loop as
+the harness benches, converges at every corner, and its noise at slow_cold equals bench noise's
+(6.4323 uV rms, ``make records-params``).

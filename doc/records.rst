@@ -36,20 +36,20 @@ time of its last run.
    * - records-params
      - ``signoff sim signoff/bielec.toml model --corner CORNER --samples 0 -j 1 --out build/records/CORNER``
        for tt, slow_cold and fast_hot
-     - 52 s for the three, run together with ``make -j3``
+     - 48 s for the three, run together with ``make -j3``
    * - records-level
      - ``python3 scripts/records.py level``
-     - 23 s
+     - 38 s
    * - records-noise
      - ``python3 scripts/records.py noise``
-     - 7 s
+     - 11 s
    * - records-highpass
      - ``python3 scripts/records.py highpass``
-     - 54 s
+     - 87 s
    * - records-thd
      - ``signoff sim signoff/bielec.toml thd --corner tt --samples 0 -j 2 --at level=0.1,0.3,1,2 --out build/records/thd``,
        then ``python3 scripts/records.py thd``
-     - Not recorded
+     - 1 min 48 s, of which the script took 1 s
 
 The script builds the testbench once for each parameter set and STEP, reads each corner's
 parameters from build/records/CORNER/spec/model/CORNER/model_params.txt, and writes every figure
@@ -69,24 +69,24 @@ The model parameters used by every record are listed below, as the model bench w
      - fast_hot
      - Unit
    * - R1
-     - 19.096
-     - 20.965
-     - 16.951
+     - 19.147
+     - 21.069
+     - 17.052
      - kOhm
    * - CT_A
-     - 4.0679
-     - 4.5738
-     - 3.5938
+     - 4.0555
+     - 4.5502
+     - 3.5900
      - pF
    * - CT_B
-     - 4.0121
-     - 4.5100
-     - 3.5418
+     - 4.0067
+     - 4.4934
+     - 3.5453
      - pF
    * - R_P
-     - 3.108e12
-     - 1.441e14
-     - 7.949e9
+     - 3.122e12
+     - 8.869e16
+     - 7.991e9
      - Ohm
    * - COPY
      - 1.00058
@@ -109,40 +109,40 @@ The model parameters used by every record are listed below, as the model bench w
      - 10.117
      - uA
    * - I_OS
-     - 0.9
-     - 9.2
-     - -0.1
+     - -1.4
+     - -3.6
+     - -0.5
      - pA
    * - LOOP_DC
-     - 309.6
-     - 409.7
-     - 212.8
+     - 309.9
+     - 410.3
+     - 214.0
      -
    * - LOOP_POLE
-     - 2053
-     - 1987
-     - 2340
+     - 2050
+     - 1982
+     - 2334
      - Hz
    * - VN_DENSITY
-     - 59.37
-     - 64.69
-     - 56.49
+     - 59.43
+     - 64.65
+     - 56.57
      - nV/rtHz
    * - Bench vn_uv, 100 Hz to 10 kHz
-     - 5.907
-     - 6.436
-     - 5.621
+     - 5.914
+     - 6.432
+     - 5.629
      - uV rms
    * - Bench err_pct, model against transistors at 1 kHz
-     - -0.080
-     - -0.074
-     - -0.088
+     - -0.033
+     - -0.033
+     - -0.027
      - %
 
 Every tone starts with the charge on Ct already in its steady state. The model integrates by
 backward Euler with a leak a = STEP / (R_P Ct), and a sine that starts from zero charge at the phase
 arg((1 + a) exp(j w STEP) - 1) is on its periodic solution from its first sample. This phase tends to
-atan(w R_P Ct). No settling time is therefore needed, even at slow_cold where R_P Ct is 22 minutes
+atan(w R_P Ct). No settling time is therefore needed, even at slow_cold where R_P Ct is 9.3 days
 in range B. Each record is checked by comparing the fundamental of its first and last periods,
 which never differed by more than 1.3e-14 (limit 1e-4). The release window of the bias stand-in is
 cut to 0.2 ms, and the testbench fails a run if any sample from the tone's start finds RDY low, SOFT
@@ -171,58 +171,58 @@ current reaches I_CLIP, from the parameters alone. The figures below are model f
      - THD at 3 x FS (%)
    * - tt
      - A
-     - 0.128930
-     - 77.65
-     - 80.08
-     - 3.4e-14
+     - 0.128978
+     - 77.62
+     - 80.05
+     - 4.3e-14
      - -4.04
      - 22.4
    * - tt
      - B
-     - 0.064910
-     - 154.24
-     - 159.06
-     - 4.2e-14
+     - 0.064879
+     - 154.31
+     - 159.14
+     - 4.1e-14
      - -4.09
      - 22.6
    * - slow_cold
      - A
-     - 0.104585
-     - 95.45
-     - 98.44
-     - 3.9e-14
+     - 0.104616
+     - 95.43
+     - 98.41
+     - 3.7e-14
      - -2.48
      - 16.7
    * - slow_cold
      - B
-     - 0.052660
-     - 189.57
-     - 195.51
-     - 3.8e-14
+     - 0.052637
+     - 189.66
+     - 195.60
+     - 4.2e-14
      - -2.53
-     - 17.0
+     - 16.9
    * - fast_hot
      - A
-     - 0.164281
-     - 61.05
-     - 62.96
-     - 6.6e-14
-     - -5.96
+     - 0.163491
+     - 61.34
+     - 63.27
+     - 3.9e-14
+     - -5.92
      - 27.6
    * - fast_hot
      - B
-     - 0.082742
-     - 121.21
-     - 125.00
-     - 4.2e-14
-     - -6.02
-     - 27.8
+     - 0.082259
+     - 121.92
+     - 125.74
+     - 3.7e-14
+     - -5.97
+     - 27.7
 
 Below the clip the transfer is flat to 6 digits and the THD stays at the numerical floor, below
 1e-13 %, because the model holds no other nonlinearity. The bend lies exactly at the clip level. At
 1.03 times the clip level the THD is 0.96 % at every corner and in both ranges, which is the figure
 of an ideal hard clip of a sine, so the 1 % points sit 3.1 % above the clip. The clip lies at 1.54 to
-1.55 times full scale at tt, 1.90 to 1.91 at slow_cold and 1.21 to 1.22 at fast_hot.
+1.55 times full scale at tt, 1.90 to 1.91 at slow_cold and 1.22 to 1.23 at fast_hot.
 
 The plot of transfer and THD against level is written to build/records/img/records_level.png by
 ``make records-level``.
@@ -243,23 +243,23 @@ leaving out the tone's own bin. The figures below are model figures.
    * - Figure
      - Value
      - Unit
-   * - Transfer at 1 kHz from the record (equations give 0.128929)
-     - 0.128929
+   * - Transfer at 1 kHz from the record (equations give 0.128978)
+     - 0.128978
      - mA/V
    * - Noise over 100 Hz to 10 kHz, referred to the microphone
-     - 5.892
+     - 5.898
      - uV rms
    * - Bench vn_uv (and VN_DENSITY times the root of the bandwidth)
-     - 5.907
+     - 5.914
      - uV rms
    * - Record over bench
      - 0.9974
      -
    * - Noise in the load over 100 Hz to 10 kHz
-     - 0.760
+     - 0.761
      - nA rms
    * - SNR at full scale, 100 Hz to 10 kHz
-     - 75.56
+     - 75.55
      - dB
    * - Largest bin of harmonics 2 to 9
      - -113.0
@@ -296,50 +296,50 @@ against 1 kHz. The figures are model figures.
      - Largest error (deg)
    * - tt
      - A
-     - 0.012590
-     - 0.012590
+     - 0.012570
+     - 0.012570
      -
      - -0.0010
      - 0.0003
      - 0.083
    * - tt
      - B
-     - 0.006338
-     - 0.006339
+     - 0.006323
+     - 0.006324
      -
      - -0.0004
      - 0.0002
      - 0.083
    * - slow_cold
      - A
-     - 2.415e-4
-     - 2.418e-4
+     - 3.944e-7
+     - 6.924e-7
      -
      - 0.0000
      - 0.0000
      - 0.068
    * - slow_cold
      - B
-     - 1.216e-4
-     - 1.222e-4
+     - 1.984e-7
+     - 7.908e-7
      -
      - 0.0000
      - 0.0000
      - 0.068
    * - fast_hot
      - A
-     - 5.5710
-     - 5.5700
-     - 5.5708
-     - -15.06
+     - 5.5479
+     - 5.5470
+     - 5.5478
+     - -15.02
      - 0.0015
      - 0.098
    * - fast_hot
      - B
-     - 2.8058
-     - 2.8056
-     - 2.8058
-     - -9.48
+     - 2.7913
+     - 2.7911
+     - 2.7913
+     - -9.44
      - 0.0008
      - 0.098
 
@@ -347,17 +347,22 @@ The errors are taken against the model's equations in continuous time at every f
 magnitude follows them within 0.002 dB. The phase error, largest at 1 kHz, is the closed loop's lag
 of f / (LOOP_POLE (1 + LOOP_DC)), which the model's update leaves out once STEP exceeds the loop's
 time constant (0.25 us at tt). At slow_cold the record's phase at 1 Hz leads the equations' by the
-same lag, 1.2e-6 rad. The phase-derived corner there lies 0.12 % (range A) and 0.49 % (range B)
-above 1/(2 pi R_P Ct), an offset of 3.0e-7 and 5.9e-7 rad in a lead of only 2.4e-4 and 1.2e-4 rad.
-Inside 1 Hz to 1 kHz only fast_hot shows its corner, and tt and slow_cold are flat there to 0.001 dB.
+same lag, 1.2e-6 rad. The corner at slow_cold is so low that its lead at 1 Hz is smaller than the
+lead of the microphone's own current in the equations, w Ct / (2/R1 + G_F), which is 3.0e-7 rad in
+range A and 5.9e-7 rad in range B at 1 Hz. The phase-derived corner at slow_cold is therefore 1.76
+times (range A) and 3.99 times (range B) 1/(2 pi R_P Ct), and it does not measure R_P there. Inside
+1 Hz to 1 kHz only fast_hot shows its corner, and tt and slow_cold are flat there to 0.001 dB.
 
 Note that the model's corner is not the high-pass corner of the datasheet's transistor bench ac
-(0.326 Hz at tt, 0.278 Hz at slow_cold and 5.89 Hz at fast_hot in range A, bielec datasheet, section
-4). The two differ by 6 % at fast_hot, where R_P is 8 GOhm, and by a factor of 26 at tt and
-1150 at slow_cold. The model bench takes R_P from the change in input current between steps of 1 mV
-and 2 mV above each input's operating level, with gmin cut to 1e-22 S, while bench ac runs with gmin
-of 1e-12 S. A conductance of about 8e-12 S across Ct would give both transistor figures at tt and
-slow_cold. This was not run further here.
+(0.327 Hz at tt, 0.280 Hz at slow_cold and 5.90 Hz at fast_hot in range A, bielec datasheet, section
+4). The two differ by 6 % at fast_hot, where R_P is 8 GOhm, and by a factor of 26 at tt and about
+700,000 at slow_cold. The model bench takes R_P as the inverse of the input conductance at 1 uHz at
+the held operating point, with gmin cut to 1e-22 S, while bench ac runs with gmin of 1e-12 S. A
+conductance of about 8e-12 S across Ct would give both transistor figures at tt and slow_cold. This
+was not run further here. At slow_cold the held levels put F at INP, so R_P there is set by the
+leakage pfets' conductance at zero bias. It is about 260 times the figure that bench leak reads once
+its settle has moved F above INP (bielec design failures, section 56), and the record's corner at
+slow_cold therefore lies far below that of the settled circuit.
 
 The plot of the response is written to build/records/img/records_highpass.png by
 ``make records-highpass``.
@@ -384,41 +389,41 @@ extracted core. The model's THD at the same levels (section 3, tt) is given for 
      - Model THD, A (%)
      - Model THD, B (%)
    * - 0.1
-     - 6.5e-5
-     - 6.2e-5
+     - 6.7e-5
+     - 6.3e-5
      - 427.0
      - 427.0
-     - 3.7e-14
-     - 3.8e-14
+     - 4.1e-14
+     - 4.1e-14
    * - 0.3
      - 5.1e-4
-     - 2.7e-4
-     - 414.8
+     - 2.6e-4
+     - 414.7
      - 414.6
-     - 4.9e-14
-     - 3.7e-14
+     - 3.9e-14
+     - 4.5e-14
    * - 1
      - 0.0100
-     - 0.0055
-     - 371.9
-     - 371.4
-     - 3.4e-14
-     - 4.2e-14
+     - 0.0054
+     - 371.7
+     - 371.3
+     - 4.3e-14
+     - 4.1e-14
    * - 2
      - 9.67
-     - 9.94
-     - 327.3
-     - 323.3
-     - 10.08
-     - 10.33
+     - 9.92
+     - 327.0
+     - 323.1
+     - 10.09
+     - 10.32
 
-At level 1 the run reproduces the datasheet's tt figure (0.0100 %, 371.9 mV), so the default of the
+At level 1 the run reproduces the datasheet's tt figure (0.0100 %, 371.7 mV), so the default of the
 new parameter leaves CI's run unchanged. At level 2 both ranges are clipped and the stretch row
 thd_stretch (at most 1 %) is missed there, as expected beyond full scale. The transistors' THD at 2
-times full scale lies 3.8 % (range B) and 4.0 % (range A) below that of the model's hard clip. The
+times full scale lies 3.8 % (range B) and 4.2 % (range A) below that of the model's hard clip. The
 four levels place no point between 1 and 2 times full scale, so the curve does not show where the
-transistors bend. At 0.1 times full scale the THD of 6e-5 % may be set by the transient's accuracy
-rather than by the circuit.
+transistors bend. At 0.1 times full scale the THD of 6e-5 to 7e-5 % may be set by the transient's
+accuracy rather than by the circuit.
 
 .. image:: img/thd_level.png
 
@@ -428,7 +433,8 @@ rather than by the circuit.
 The records are model figures except section 6. The noise spectrum (section 4) was run at tt in range
 A only, with one seed. The level and high-pass records ran with the noise term off. The model's
 high-pass corner at tt and slow_cold differs from the transistor bench ac by a large factor (section
-5), because bench ac runs with ngspice's default gmin, so its figures there are upper bounds (bielec
-design review table, N4). THD on the transistors was run at tt only and at four levels, so
-the clip region between 1 and 2 times full scale was not resolved. No record was run at the crossing
-corners.
+5). Bench ac runs with ngspice's default gmin, so its figures there are upper bounds (bielec design
+review table, N4). At slow_cold the model's R_P is the leakage pfets' figure at zero bias, and no
+record was run with R_P taken at the settled operating point. THD on the transistors was run at tt
+only and at four levels, so the clip region between 1 and 2 times full scale was not resolved. No
+record was run at the crossing corners.

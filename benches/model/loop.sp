@@ -46,6 +46,10 @@ Itn 0   fdn dc 0 ac 0
 .param g_inp=0.4 g_inn=0.4
 .nodeset v(inp)={g_inp} v(inn)={g_inn} v(fp)={g_inp} v(fn)={g_inn} v(xp)={g_inp} v(xn)={g_inn}
 
+* first guesses of the PB loop, as in the harness benches; without them the
+* operating point at slow_cold fell back to its transient, inputs unsettled
+.nodeset v(pb)=0.48 v(nb)=0.82 v(xbias.pb_drain)=1.06
+
 .control
 set num_threads=1
 

@@ -29,7 +29,7 @@ One side is drawn below. The N side mirrors it, and R1 joins FP and FN.
 Each block is one file in spice/, and spice/bielec.spice wires them with the port order
 INP INN OUTP OUTN IBIAS EN RANGE VDD VSS. The control logic is rtl/bielec_ctrl.sv, synthesised by
 Yosys to sky130_fd_sc_hd cells and written as SPICE into build/. The core (input pair, Ct_A and Ct_B
-in 1 pF MIM units, R1 and the range switches) is drawn by layout/bielec_core.py with klayout.db.
+in 2 pF MIM units, R1 and the range switches) is drawn by layout/bielec_core.py with klayout.db.
 
 The input is biased by the specification's anti-parallel diode-connected pfets (W=5 um, L=1.6 um,
 n-well on F), which carry only leakage. Beside them, each side has two equal release channels (nfet,
@@ -46,14 +46,17 @@ driven from F through a pfet_01v8_lvt source follower (W=100 um, L=0.5 um) in pl
 Rz, because the plain Cc fed G forward into F and the loop rang at each clip edge. The supply current
 is 112.1 uA at tt, above the architecture's budget of 85 uA and within the specification's 180 uA.
 
-R1 is res_high_po W=1.41 um in two straight segments of 40.25 um (80.5 um), 19.10 kOhm at tt in the
-model bench's block run, where the specification gives 18.5 kOhm. Its length was re-centred on the extracted core so that the
-transfer window holds at every corner with Ct at 4.00 pF. I_C is split into 8 uA on the fixed line PB
+R1 is res_high_po in 25 strips of W=0.69 um with 0.51 um between heads, joined in series, 19.15 kOhm
+at tt in the model bench's block run, where the specification gives 18.5 kOhm. The heads, which the
+kit models with no temperature coefficient and a narrower corner spread than the body, make about
+half of R1, and Ct is drawn in 2 pF units, so R1 Ct spreads less over the passive corner and
+temperature. Its strip length was re-centred on the extracted core so that the transfer window holds
+at every corner with Ct at 4.00 pF. I_C is split into 8 uA on the fixed line PB
 and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/bielec.toml` by `.ci/run` on commit 06eb13f in a clean clone with an empty HOME, except
+The figures below come from `signoff run signoff/bielec.toml` by `.ci/run` on commit 29496a9 in a clean clone with an empty HOME, except
 where a row names another run. Every bench except window, model, rtl and flow simulates the amplifier
 with the core extracted from its layout and the other blocks from their SPICE netlists. Bench window
 runs bielec_bias and bielec_ctrl alone from their netlists (schematic), with PB, NB and SOFT loaded as
@@ -67,51 +70,51 @@ gives the worst of them at each corner.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1047 / 0.1644 mA/V | ac |
-| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 5.916 / 6.436 / 5.621 uV rms | noise |
-| noise_stretch, at tt (stretch) | at most 8 uV rms | 5.916 uV rms | noise |
-| psrr, worst of 30 seeds at tt | at least 46 dB | 79.10 dB | psrr |
-| psrr_corners, nominal | at least 46 dB | 98.00 / 98.38 dB (slow_cold / fast_hot) | psrr |
-| ratio, range B over range A | 0.49 to 0.51 | 0.5037 / 0.5036 / 0.5041 | ac |
-| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5036 to 0.5037 | ac |
-| offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.275 to +0.249 uA | offset |
-| pm_dm, worse range | at least 45 deg | 86.36 / 86.08 / 86.56 deg | stab |
-| pm_cmi, worse range | at least 45 deg | 90.19 / 95.80 / 84.54 deg | stab |
-| pm_cmo, worse range | at least 45 deg | 75.14 / 75.70 / 80.72 deg | stab |
-| stab_closed_loop, both ranges | within 0.5% | 0.0034 / -0.00023 / -0.020 % | stab |
+| transfer_a, range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1046 / 0.1635 mA/V | ac |
+| noise_a, input noise 100 Hz to 10 kHz, range A | at most 15 uV rms | 5.914 / 6.432 / 5.628 uV rms | noise |
+| noise_stretch, at tt (stretch) | at most 8 uV rms | 5.914 uV rms | noise |
+| psrr, worst of 30 seeds at tt | at least 46 dB | 82.32 dB | psrr |
+| psrr_corners, nominal | at least 46 dB | 98.44 / 97.83 dB (slow_cold / fast_hot) | psrr |
+| ratio, range B over range A | 0.49 to 0.51 | 0.5034 / 0.5034 / 0.5039 | ac |
+| ratio_mismatch, 30 seeds at tt | 0.49 to 0.51 | 0.5034 to 0.5035 | ac |
+| offset, mean plus and minus 3 sigma of 30 seeds at tt | within 1 uA | -0.263 to +0.273 uA | offset |
+| pm_dm, worse range | at least 45 deg | 86.38 / 86.11 / 86.53 deg | stab |
+| pm_cmi, worse range | at least 45 deg | 90.14 / 95.76 / 84.46 deg | stab |
+| pm_cmo, worse range | at least 45 deg | 75.14 / 75.68 / 80.72 deg | stab |
+| stab_closed_loop, both ranges | within 0.5% | -0.00026 / 0.00079 / -0.00013 % | stab |
 | idd, at tt | at most 180 uA | 112.1 uA | idd |
-| fhp, range A high-pass corner | at most 100 Hz | 0.326 / 0.278 / 5.89 Hz | ac |
-| startup, worse range | at most 5 ms | 0.1150 / 0.1110 / 0.1170 ms | startup |
+| fhp, range A high-pass corner | at most 100 Hz | 0.327 / 0.280 / 5.90 Hz | ac |
+| startup, worse range | at most 5 ms | 0.1147 / 0.1109 / 0.1168 ms | startup |
 | func_typ, range A transfer in a transient at tt | 0.1215 to 0.1485 mA/V | 0.1282 mA/V | func |
-| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5068 / 0.5073 / 0.5075 | func |
-| thd_stretch, full scale, worse range (stretch) | at most 1% | 0.0100 / 0.0096 / 0.0192 % | thd |
-| vfi, largest F to INP difference, gmin cut, both ranges | within 10 mV | 0.0188 / 177.2 (listed miss) / 0.00006 mV | leak |
-| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0293 / -0.0062 / -0.0273 uA | toneon |
-| toneon_closed, after the window has closed | within 1 uA | 0.0025 / -0.0043 / 0.0053 uA | toneon |
-| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | -0.0449 / -0.0418 / 0.0706 uA | toneon |
-| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0258 / -0.0054 / -0.0105 uA | rangeab |
-| rangeab_closed | within 1 uA | -0.0049 / 0.0053 / -0.0050 uA | rangeab |
-| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0176 / -0.0041 / -0.0066 uA | rangeba |
-| rangeba_closed | within 1 uA | -0.0047 / 0.0053 / -0.0043 uA | rangeba |
-| overrange_ring, worse range | at most 0.2 uA | 0.0584 / 0.0772 / 0.0308 uA | overrange |
-| leak_port, stated port leakage into INP alone (5 aA / 4 fA / 1.5 pA) | within 1 uA | 0.635 / 0.313 / 0.689 uA | leak |
-| leak_gmin, change with gmin cut tenfold | at most 5% | 0.398 / 0.563 / 0.0552 % | leak |
-| leak_rp, R_p of the INP side | at least 6 GOhm | 3117 / 226745 / 7.96 GOhm | leak |
-| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.31 (missed) / 11.6 (missed) / 0.49 uA | leak |
+| func_corners, ratio after a live range change | 0.49 to 0.51 | 0.5065 / 0.5072 / 0.5072 | func |
+| thd_stretch, full scale, worse range (stretch) | at most 1% | 0.0100 / 0.0096 / 0.0184 % | thd |
+| vfi, largest F to INP difference, gmin cut, both ranges | within 10 mV | 0.0131 / 173.6 (listed miss) / 0.0002 mV | leak |
+| toneon_offset, 20 ms after EN under a full-scale tone | within 1 uA | -0.0289 / -0.0060 / -0.0266 uA | toneon |
+| toneon_closed, after the window has closed | within 1 uA | 0.0025 / -0.0042 / 0.0047 uA | toneon |
+| toneon_closed_100hz, 100 Hz tone, range A | within 1 uA | -0.0455 / -0.0455 / 0.0703 uA | toneon |
+| rangeab_offset, 20 ms after A to B or a short pulse | within 1 uA | -0.0259 / -0.0056 / -0.0115 uA | rangeab |
+| rangeab_closed | within 1 uA | -0.0050 / 0.0050 / -0.0048 uA | rangeab |
+| rangeba_offset, 20 ms after B to A | within 1 uA | -0.0178 / -0.0043 / -0.0070 uA | rangeba |
+| rangeba_closed | within 1 uA | -0.0049 / 0.0050 / -0.0040 uA | rangeba |
+| overrange_ring, worse range | at most 0.2 uA | 0.0584 / 0.0772 / 0.0304 uA | overrange |
+| leak_port, stated port leakage into INP alone (5 aA / 4 fA / 1.5 pA) | within 1 uA | 0.632 / 0.216 / 0.685 uA | leak |
+| leak_gmin, change with gmin cut tenfold | at most 5% | 0.151 / 0.341 / 0.0539 % | leak |
+| leak_rp, R_p of the INP side | at least 6 GOhm | 3108 / 343105 / 7.96 GOhm | leak |
+| leak_offset, 0.9 pA into INP alone | within 1 uA | 9.28 (missed) / 11.6 (missed) / 0.42 uA | leak |
 | headroom_pb, PB above VSS | at least 200 mV | 477.3 / 215.5 / 733.4 mV | headroom |
 | headroom_nb, NB below VDD | at least 200 mV | 983.9 / 767.0 / 1199 mV | headroom |
-| headroom_margin, smallest V_DS less V_DSAT of a named source | at least 100 mV | 294.2 / 172.1 / 160.7 mV | headroom |
-| window_length, from the last change | at least 50 ms | 84.17 / 101.89 / 66.12 ms | window |
-| window_restart, timer at the acknowledge | at most 10 mV | 4.36 / 2.48 / 6.71 mV | window |
+| headroom_margin, smallest V_DS less V_DSAT of a named source | at least 100 mV | 294.2 / 172.1 / 160.6 mV | headroom |
+| window_length, from the last change | at least 50 ms | 84.17 / 101.89 / 69.05 ms | window |
+| window_restart, timer at the acknowledge | at most 10 mV | 4.32 / 2.47 / 5.79 mV | window |
 | window_mismatch, mean less 3 sigma of 30 seeds at fast_hot | at least 50 ms | 63.73 ms | window |
 | window_requests, falls of REQ less requests, eight cases | 0 | 0 / 0 / 0 | window |
-| window_ack_peak, lowest ACK peak | at least 90% of VDD | 100.2 / 100.0 / 100.0 % | window |
-| window_ack_high, shortest ACK above 0.9 VDD | at least 1 us | 8.15 / 9.70 / 6.82 us | window |
-| window_latch, latch output from its rail | at most 10% | 4.5e-7 / 6.0e-7 / 1.3e-5 % | window |
+| window_ack_peak, lowest ACK peak | at least 90% of VDD | 100.2 / 100.1 / 100.2 % | window |
+| window_ack_high, shortest ACK above 0.9 VDD | at least 1 us | 8.15 / 9.92 / 7.11 us | window |
+| window_latch, latch output from its rail | at most 10% | 4.5e-7 / 5.7e-7 / 4.9e-6 % | window |
 | window_*_mismatch_hot, 30 seeds at fast_hot | as above | 0, 100.0 %, 6.82 us, 1.3e-5 % | window |
 | window_*_mismatch_cold, 30 seeds at slow_cold | as above | 0, 100.0 %, 9.70 us, 6.0e-7 % | window |
-| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.080 / -0.074 / -0.088 % | model |
-| model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1289 / 0.1046 / 0.1643 mA/V | model |
+| model_agreement, model against transistors, range A at 1 kHz | within 3% | -0.033 / -0.034 / -0.027 % | model |
+| model_gm_a, model's range A transfer at 1 kHz | 0.10125 to 0.16875 mA/V | 0.1290 / 0.1046 / 0.1635 mA/V | model |
 | rtl_icarus, rtl_verilator, failed checks of the logic benches | none | 0, 0 | rtl |
 | rtl_netlist, failed checks on the synthesised netlist | none | 0 | rtl |
 | rtl_reset, unknowns after reset, RTL and netlist | none | 0 | rtl |
@@ -120,35 +123,38 @@ gives the worst of them at each corner.
 | flow_hold, worst hold slack, slow and fast | at least 0 ns | 0.147 ns | flow |
 | flow_equiv, unproven equivalences, routed against simulated | none | 0 | flow |
 
-That run took 28 min 58 s of wall time on 8 cores (185 CPU-minutes), above the 25 minutes aimed at,
+That run took 32 min 37 s of wall time on 8 cores (207 CPU-minutes), above the 25 minutes aimed at,
 and ended with SIGNOFF OPEN for the amplifier and SIGNOFF PASS for the core, with the planted faults
-all caught. The benches that took the most CPU time were window (5642 s over 93 runs), leak (868 s),
-psrr (758 s), rangeab (660 s) and toneon (589 s). The rows that failed are on the pending list
-(signoff/pending). At -40 C bench leak settles the inputs by a transient started from initial
-conditions with gmin cut to 1e-19 S and 1e-20 S, and F then sits 168 to 177 mV above INP, so vfi at
-slow_cold (vfi_cold) is a listed miss. The 0.9 pA case is a listed miss at tt and slow_cold, because
-the specification's leakage pfets pass 0.9 pA only at about 175 mV forward at 27 C. The port leakage
-limit is therefore stated as 5 aA at -40 C, 4 fA at 27 C and 1.5 pA at 85 C. The range A high-pass
-corners at tt and slow_cold are set by ngspice's gmin in bench ac and are upper bounds. With gmin cut,
-the model bench's R_p gives 0.0126 Hz at tt. The planted faults are two in circuits, one in the layout
-and four in the logic and its flow.
+all caught. The amplifier met 59 of its 61 items, and the two that failed (vfi_cold and leak_offset)
+are listed misses. Summed over their runs from the run folders' timestamps, the benches that took the
+most time were window (6368 s over 93 runs), leak (1032 s), psrr (944 s), ac (784 s) and toneon
+(660 s). The rows that failed are on the pending list (signoff/pending). At -40 C bench leak settles
+the inputs by a transient started from initial conditions with gmin cut to 1e-19 S and 1e-20 S, and F
+then sits 162 to 174 mV above INP, so vfi at slow_cold (vfi_cold) is a listed miss. The 0.9 pA case is
+a listed miss at tt and slow_cold, because the specification's leakage pfets pass 0.9 pA only at about
+175 mV forward at 27 C. The port leakage limit is therefore stated as 5 aA at -40 C, 4 fA at 27 C and
+1.5 pA at 85 C. The range A high-pass corners at tt and slow_cold are set by ngspice's gmin in bench
+ac and are upper bounds. With gmin cut, the model bench's R_p gives 0.0126 Hz at tt. The planted
+faults are two in circuits, one in the layout and four in the logic and its flow.
 
-Four crossing corners, in which supply or the passives move against the transistors, were run outside
-sign-off with the extracted core (bielec crossing corners). After the headroom change, bench ac was
-run again at the four crossings (schematic with the extracted core). transfer_a misses at two of them,
-at 0.0974 mA/V with ff at 85 C and the passives high and at 0.1765 mA/V (range A) with ss at -40 C and
-the passives low. The two differ by a factor of 1.81
-where the window spans 1.67, so no R1 holds both, and the miss stands on the pending list as
-crossing_transfer_a.
+Eight crossing corners, in which supply, the passives or temperature move against the transistors,
+were run outside sign-off with the extracted core (bielec crossing corners). Bench ac ran at all
+eight on commit 95cf1d1 (schematic with the extracted core). transfer_a holds with ff at -40 C and the
+passives low (0.1680 mA/V) and with ss at 85 C and them high (0.1017 mA/V). It misses with the
+passives against the transistors, at 0.0992 mA/V with ff at 85 C and the passives high and at
+0.1723 mA/V with ss at -40 C and them low, and with typical transistors, at 0.1701 mA/V at -40 C with
+the passives low and 0.1004 mA/V at 85 C with them high. Those misses stand on the pending list as
+crossing_transfer_a and crossing_transfer_a_typical.
 
 The core alone is judged by `signoff run signoff/bielec_core.toml`, which in the same run passed Magic
-DRC with no violation and netgen LVS, with an area of 34267 um2.
+DRC with no violation and netgen LVS, with an area of 41108 um2.
 
 ## 3. Layout
 
-The core measures 174.7 um by 196.2 um, an area of 34267 um2 (bielec_core.area_um2). The Ct array of
-both sides is one common-centroid block of 16 units with a dummy ring. The input pair and R1 sit below
-it and the range switches in their isolated p-wells at its lower corners.
+The core measures 163.3 um by 251.7 um, an area of 41108 um2 (bielec_core.area_um2). The Ct array of
+both sides is one common-centroid block of eight 2 pF units with a dummy ring. The input pair and R1,
+a serpentine of 25 short strips, sit below it and the range switches in their isolated p-wells at its
+lower corners.
 
 ![bielec core layout](doc/img/bielec_core.png)
 
