@@ -9,8 +9,10 @@ bielec is signed off at three corners: tt, slow_cold (ss, 1.62 V, -40 C, resisto
 high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges of
 supply (1.62 to 1.98 V) and temperature (-40 to 85 C) also allow corners in which supply, the
 passives or temperature move against the transistors. The benches ac, offset, stab and startup were
-run once at four such crossings, and bench ac at four more. The range A transfer misses at four of
-the eight (section 8).
+run once at four such crossings, and bench ac at four more. The range A transfer holds with fast
+transistors at -40 C and with slow transistors at 85 C, each with its own passive corner, at 0.1680
+and 0.1017 mA/V. It misses at four of the eight, the two with the passives against the transistors
+and the two with typical transistors (section 8).
 
 2. Corners
 ==========

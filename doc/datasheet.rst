@@ -359,7 +359,9 @@ R1 is 19.15 kOhm at tt (model bench, block run of the feedback network), where t
 18.5 kOhm. It is 25 res_high_po strips of 0.69 um with 0.51 um between heads, and the heads, which
 carry no temperature coefficient in the kit's model, make about half of it (bielec design failures,
 section 54). Its strip length was centred on the extracted core so that the transfer window holds at
-every corner with Ct at 4.00 pF.
+the three sign-off corners with Ct at 4.00 pF. With fast transistors at -40 C and with slow
+transistors at 85 C, each with its own passive corner, it holds as well, at 0.1680 and 0.1017 mA/V
+(bench ac on commit 95cf1d1, bielec crossing corners, section 4).
 
 5. Mode changes and the release window
 ======================================
@@ -865,8 +867,9 @@ gives a load current of 0.216 uA at slow_cold, and 0.9 pA gives 11.6 uA there.
 
 The specification's ranges of supply and temperature also allow corners in which supply, the passives
 or temperature move against the transistors. Eight such crossings were run outside sign-off, as
-written up in bielec crossing corners. The range A transfer follows Ct R1. It misses its window at
-four of them, 0.09922 mA/V with ff at 85 C and the passives high, 0.1723 mA/V with ss at -40 C and
+written up in bielec crossing corners. The range A transfer follows Ct R1. With fast transistors at
+-40 C and the passives low and with slow transistors at 85 C and the passives high it holds, at
+0.1680 and 0.1017 mA/V. It misses its window at four of the crossings, 0.09922 mA/V with ff at 85 C and the passives high, 0.1723 mA/V with ss at -40 C and
 the passives low, and with typical transistors 0.1701 mA/V at -40 C with the passives low and
 0.1004 mA/V at 85 C with them high (bielec crossing corners, section 8). The first two differ by a
 factor of 1.74 and the last two by 1.69, where the window spans 1.67, so no length of R1 brings

@@ -51,7 +51,9 @@ at tt in the model bench's block run, where the specification gives 18.5 kOhm. T
 kit models with no temperature coefficient and a narrower corner spread than the body, make about
 half of R1, and Ct is drawn in 2 pF units, so R1 Ct spreads less over the passive corner and
 temperature. Its strip length was re-centred on the extracted core so that the transfer window holds
-at every corner with Ct at 4.00 pF. I_C is split into 8 uA on the fixed line PB
+at the three sign-off corners with Ct at 4.00 pF. With fast transistors at -40 C and with slow
+transistors at 85 C, each with its own passive corner, it holds as well, at 0.1680 and 0.1017 mA/V
+(bench ac on commit 95cf1d1, crossing corners fast_cold_rc_low and slow_hot_rc_high). I_C is split into 8 uA on the fixed line PB
 and a 2 uA trim that the output common-mode loop steers.
 
 ## 2. Results
