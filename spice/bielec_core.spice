@@ -10,7 +10,7 @@ XM1P D1P INP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58
 XM1N D1N INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * transfer resistor
-* 25 strips in series, 0.51 um between heads, about 19.2 kOhm at tt. The
+* 25 strips in series, 0.51 um between heads, about 19.1 kOhm at tt. The
 * kit's head resistance has no temperature coefficient and a narrower corner
 * than the body, and makes half of R1 here, which halves R1's drift. At
 * 0.69 um the body also follows the poly width of the transistor corner.
